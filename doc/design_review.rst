@@ -1,0 +1,133 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    review findings and where each is covered
+.. ----------------------------------------------------------------------------
+
+=====================================
+MunTimeBalance design review findings
+=====================================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed against the specification before any circuit was
+designed, by working concrete cases through it. The table below lists each
+finding with its failing case, its severity, the fix taken into the design and
+the test or run that covers it. A part that is not built yet carries its
+finding on the pending list (signoff/pending) until it lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 25 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - The XOR chain gives offset binary. dt = +20.5 LSB gives q1 = 101110
+       and b = 110100, which read as two's complement is -12.
+     - code = {~b5, b[4:0]} with the chain unchanged. References use
+       floor(dt/LSB), never the encoder equation.
+     - tests/test_logic.py known answers (+20.5, -5.5, +8.5, -16.5 LSB and
+       both lone edges), the logic bench, the sweep rows.
+   * - R2
+     - high
+     - A capture clocked by the raw completion keeps the old b0 at
+       dt = +1.5 LSB, so codes 1 and 2 mod 4 vanish.
+     - The raw Gray bits q1[5:0] are registered on the completion delayed by
+       sg13g2_dlygate4sd3_1 and decoded after the register.
+     - Sweep bench with points in every code class mod 4 on both sides
+       (function_typ, function); energy bench, whose logic is in kit
+       transistors and whose codes are checked.
+   * - R3
+     - medium
+     - With dt = t(S) - t(R) the LSB reads negative and the lsb row fails.
+     - dt = t(R) - t(S) everywhere.
+     - tests/test_measure.py, S and R exchanged and the interval sign.
+   * - R4
+     - high
+     - t(+1) = D16 - D8 - D4 - D2 - D1 carries three times each line's
+       excess delay, so an excess of 0.15 LSB gives DNL -0.46 at code 0.
+     - Allowances set from the DNL at +-1 LSB: excess 0.05, ratio 0.10,
+       multiplexer 0.05, offset 0.05 LSB. Bypass wiring matched to the lines.
+     - Metastable bench, which prints the decision points of M1 and M0
+       (t(+2) and t(+1)). The model's dnl row and the long linearity run are
+       pending.
+   * - R5
+     - medium
+     - The typical allowances added up to 0.5 LSB and left nothing for the
+       search resolution.
+     - Same reallocation as R4, 0.25 LSB at the major carries.
+     - Converter bench, transitions located to 0.05 LSB.
+   * - R6
+     - medium
+     - A capture armed at the R edge misses a conversion that S starts more
+       than a conversion time earlier.
+     - Armed by the first rising input edge of each cycle.
+     - Sweep points at +-1, +-3 and +-5 ns at every corner.
+   * - R7
+     - medium
+     - Recounted with flop clock energy, wires and crowbar current, the
+       energy reached 4.05 pJ.
+     - Pairs of at most 20 fF switched, capture flops clocked by the
+       completion only, wires and crowbar in the budget.
+     - Energy bench at tt.
+   * - R8
+     - medium
+     - The Tm rule at 0.01 ps separation asked for far more than the plan
+       gave, while the real hazard is a select that lands between two edges.
+     - Tm covers the resolution at 1 ps plus select switching, with 1.3
+       margin at ss_cold.
+     - Metastable bench at every corner.
+   * - R9
+     - medium
+     - The CPU count put CI at 31 to 53 minutes.
+     - One worker for each command, root finding instead of bisection, a
+       16-cycle sweep, faults aimed at short or typical-only rows.
+     - CI run time recorded in the README.
+   * - R10
+     - low
+     - The offset bench divides by each sample's own LSB.
+     - None. The sample's own 16-unit line gives its LSB, which differs from
+       the typical one by that sample's mismatch only.
+     - Offset bench.
+
+2 Cases from the second review
+==============================
+
+Three further cases were found by reading the plan. Each holds for the plan as
+written, and each concerns a part that is not built yet, so it stands on the
+pending list with the rule that the part must follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Case
+     - Rule for the part
+     - Status
+   * - 1
+     - The model agreement is checked only at the major carries. An excess
+       of 0.2 LSB in every line passes there but narrows code 0 by 0.6 LSB,
+       with every row met.
+     - carry_model_error_lsb also takes the -1 and +1 LSB transitions, under
+       the same 0.25 LSB limit at every corner. The metastable bench already
+       locates t(+1).
+     - Not built yet (model); pending.
+   * - 2
+     - q1[0] is both data and the source of the capture clock. Timed as an
+       ordinary input, hold repair delays q1[0] past its own capture edge.
+     - q1 to the capture flops is constrained as a same-edge setup check,
+       latest data against earliest delayed completion, and hold is checked
+       against the grant hand-over after the first falling input edge.
+     - Not built yet (flow); pending.
+   * - 3
+     - The DNL budget gives 1 ps to random mismatch, but ten Tm chains and
+       the cell paths sit in t(+1) and are left out.
+     - The Tm chains and cell paths get their own mismatch allowance, from
+       a fixed-seed run of one cell's path difference, and the model reports
+       DNL with it.
+     - Not built yet (model); pending.

@@ -1,0 +1,93 @@
+#-------------------------------------------------------------------------------
+# test_logic.py    capture logic bench and cell netlist
+#-------------------------------------------------------------------------------
+import json
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+LOGIC = ROOT / "logic"
+sys.path.insert(0, str(LOGIC))
+
+import netlist_spice  # noqa: E402
+
+#-------------------------------------------------------------------------------
+# Icarus testbench
+#-------------------------------------------------------------------------------
+def test_testbench_reports_no_failures(tmp_path):
+    iverilog = shutil.which("iverilog")
+    vvp = shutil.which("vvp")
+    if iverilog is None or vvp is None:
+        pytest.fail("iverilog and vvp are needed for the logic bench")
+
+    image = tmp_path / "mtb_logic_tb.vvp"
+    sources = [LOGIC / "mtb_logic.sv", LOGIC / "sim" / "sg13g2_dlygate4sd3_1.v", LOGIC / "sim" / "mtb_logic_tb.sv"]
+    subprocess.run([iverilog, "-g2012", "-s", "mtb_logic_tb", "-o", str(image), *map(str, sources)],
+                   check=True, capture_output=True, text=True, timeout=60)
+    result = subprocess.run([vvp, "-n", str(image)], check=True, capture_output=True, text=True, timeout=60)
+
+    figures = dict(re.findall(r"^(\w+) = (\d+)$", result.stdout, re.MULTILINE))
+    assert figures.get("failures") == "0", result.stdout
+    assert figures.get("reset_unknowns") == "0", result.stdout
+    assert figures.get("conversions") == "13", result.stdout
+
+
+#-------------------------------------------------------------------------------
+# Netlist generator
+#-------------------------------------------------------------------------------
+CELLS = """\
+.subckt sg13g2_inv_1 Y A VDD VSS
+.ends
+.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
+.ends
+"""
+
+
+def small_design(data_pin):
+    return {"modules": {"top": {
+        "ports": {"a": {"direction": "input", "bits": [2, 3]},
+                  "y": {"direction": "output", "bits": [4]}},
+        "netnames": {"a": {"bits": [2, 3]}, "y": {"bits": [4]}, "$auto$1": {"bits": [5], "hide_name": 1}},
+        "cells": {
+            "$abc$1": {"type": "sg13g2_inv_1", "hide_name": 1, "connections": {"A": [2], "Y": [5]}},
+            "flop": {"type": "sg13g2_dfrbpq_1", "connections": {"CLK": [3], "D": data_pin, "Q": [4], "RESET_B": [2]}},
+        },
+    }}}
+
+
+def test_netlist_uses_kit_pin_order(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "top.json").write_text(json.dumps(small_design([5])))
+    text = netlist_spice.convert(tmp_path / "top.json", tmp_path / "cells.spice", "top", "top_cells", "test")
+
+    assert ".subckt top_cells a_1 a_0 y vdd vss" in text
+    assert "xu0 n5 a_0 vdd vss sg13g2_inv_1" in text
+    assert "xflop y a_1 n5 a_0 vdd vss sg13g2_dfrbpq_1" in text
+
+
+def test_netlist_rejects_constant(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "top.json").write_text(json.dumps(small_design(["1"])))
+    with pytest.raises(SystemExit):
+        netlist_spice.convert(tmp_path / "top.json", tmp_path / "cells.spice", "top", "top_cells", "test")
+
+
+#-------------------------------------------------------------------------------
+# Co-simulation in ngspice
+#-------------------------------------------------------------------------------
+def test_cosimulation_codes(tmp_path):
+    model = ROOT / "build" / "logic" / "mtb_logic.vvp"
+    assert model.is_file(), "build/logic/mtb_logic.vvp is missing: run make cosim"
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+
+    deck = (LOGIC / "sim" / "cosim_check.sp").read_text().replace("$ROOT", str(ROOT))
+    (tmp_path / "cosim_check.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "cosim_check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    readouts = re.findall(r"time = (\S+) code = (-?\d+) valid = (\d)", result.stdout)
+    assert [(int(code), int(valid)) for _, code, valid in readouts] == [
+        (-32, 0), (20, 1), (-6, 1), (8, 1), (-17, 1)], result.stdout[-2000:]
