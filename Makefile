@@ -18,6 +18,8 @@ include logic/logic.mk
 venv: .venv/.installed
 
 .venv/.installed: requirements.txt
+	/usr/bin/python3 -c "import ensurepip, venv" 2>/dev/null || \
+	    (apt-get update -qq && apt-get install -y -qq python3-venv)
 	/usr/bin/python3 -m venv .venv
 	.venv/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@

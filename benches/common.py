@@ -18,7 +18,7 @@ PERIOD = 25e-9          # 40 MHz
 HIGH = 12.5e-9          # 50 % duty
 STEP = "5p"             # largest time step; edge times hold to about 0.3 ps
 LONG_RUN = "10p 0 50p"  # step for runs of many cycles, where only codes and charge are read
-REVERSAL_LIMIT = 20e-12 # logic ahead of the analog time, far under the 280 ps of the capture delay
+REVERSAL_LIMIT = 60e-12 # logic ahead of the analog time, one long step, well under the 280 ps capture delay
 LONG_RELTOL = 3e-4      # with it, four pairs read 2 % slow, a gain that the LSB fit takes out
 
 Q1 = [f"q1_{bit}" for bit in range(5, -1, -1)]

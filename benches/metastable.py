@@ -9,7 +9,7 @@ from .common import Bench, Lone, conversion_code, decision_point, main
 # cell, transition that it decides
 DECISIONS = [(5, 0), (1, 2), (0, 1)]
 OFFSETS = [-1e-12, -0.1e-12, -0.01e-12, 0.01e-12, 0.1e-12, 1e-12]
-MAX_RUNS = 20           # per bracket, to 0.001 ps by bisection
+MAX_RUNS = 24           # per bracket, to 0.001 ps by bisection
 
 
 def main_bench():

@@ -102,11 +102,23 @@ them. M5, whose inputs are symmetric, was not affected. The latch is now read
 1 ns after its later input, about 26 time constants at tt and 10 at ss_cold,
 so the reading has the sign of the final decision and the root finder bisects.
 
-10 Operating point lost with a looser tolerance
-===============================================
+10 Operating point lost to NaN
+==============================
 
-Confirmation runs at ss_hot with reltol 3e-4 failed their operating point
-(gmin and source stepping and the transient fallback all failed), while the
-same deck converged with 1e-4. Every single-conversion run keeps reltol 1e-4.
-Only the long sweep and energy runs use 3e-4, and they converged at every
-corner tried.
+A confirmation run at ss_hot with reltol 3e-4, and mismatch sample 16 of the
+offset bench at tt with 1e-4, failed their operating point: gmin stepping,
+source stepping and the transient fallback all failed, and every node read NaN.
+The plain Newton start of the operating point had run the kit's MOS models into
+NaN. With the solver option noopiter, which goes to gmin stepping straight
+away, both decks converged, and every run now uses it. Single conversions keep
+reltol 1e-4, and only the long sweep and energy runs use 3e-4.
+
+11 Co-simulated logic ahead of a rejected step
+==============================================
+
+The sweep at ss_hot, ss_cold and ff_cold stopped on the message "time
+reversal in Icarus Shim VPI": ngspice had rejected a time step after Icarus had
+already advanced to its end, by 7 to 12 ps. ngspice carries on with the logic
+that much ahead, which is far inside the 280 ps that the delay cell gives the
+capture. The benches let such a reversal through when it is under 60 ps, one
+step of the long runs, and fail on any longer one.
