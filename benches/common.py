@@ -201,10 +201,12 @@ class Lone:
 # decisions
 # ------------------------------------------------------------------------------
 
-def decision_point(bench, lone, cell, centre, half_width, xtol, max_runs, widen=3):
+def decision_point(bench, lone, cell, centre, half_width, xtol, max_runs, widen=3, logic=False):
     """dt at which MUTEX cell decides neither way, from its latch's differential
     voltage at a fixed time. The bracket is widened up to the given number of
-    times while it shows no sign change."""
+    times while it shows no sign change. With logic, the runs carry the same
+    co-simulated logic as the code runs that follow, so that both take the
+    same time steps up to the decision."""
     from mtb import transitions
 
     vdd = bench.vdd
@@ -217,7 +219,8 @@ def decision_point(bench, lone, cell, centre, half_width, xtol, max_runs, widen=
     # the final decision of M1, whose two inputs come by different paths.
     def latch(dt):
         stop = read.get("time", LONE_EDGE + lone.arrival[cell] + abs(dt) + READ_AFTER + 0.5e-9) + 50e-12
-        record = bench.run(bench.deck([LONE_EDGE], [LONE_EDGE + dt], stop, [n1, n2] + inputs))
+        record = bench.run(bench.deck([LONE_EDGE], [LONE_EDGE + dt], stop, [n1, n2] + inputs,
+                                      logic=cosim_logic(release=0.5e-9) if logic else ""))
         if "time" not in read:
             read["time"] = max(edge(record, node, vdd / 2) for node in inputs) + READ_AFTER
         return wave.value_at(record, f"v({n2})", read["time"]) - wave.value_at(record, f"v({n1})", read["time"])

@@ -17,7 +17,7 @@ def main_bench():
     lone = Lone(bench)
 
     for cell, k in DECISIONS:
-        point = decision_point(bench, lone, cell, k * lone.lsb, 1.5 * lone.lsb, 1e-15, MAX_RUNS)
+        point = decision_point(bench, lone, cell, k * lone.lsb, 1.5 * lone.lsb, 1e-15, MAX_RUNS, logic=True)
         spice.print_figure(f"decision_m{cell}_ps", point * 1e12)
         for offset in OFFSETS:
             dt = point + offset

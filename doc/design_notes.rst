@@ -122,3 +122,29 @@ already advanced to its end, by 7 to 12 ps. ngspice carries on with the logic
 that much ahead, which is far inside the 280 ps that the delay cell gives the
 capture. The benches let such a reversal through when it is under 60 ps, one
 step of the long runs, and fail on any longer one.
+
+12 Relaxation too long at the slow corners
+==========================================
+
+In the sweep at ss_hot and ss_cold the two conversions after the +5 ns interval
+came out wrong, by up to 55 LSB, while every other point was within one LSB.
+After the later falling input edge, its falling edge can run through all five
+lines, and the inactive edge of the unit pair is about 300 ps at ss, so the
+traces are not all low when the next cycle's first edge comes 7.5 ns later. The
+new conversion then races the old falling edges down the chain. The same
+sweep is met at tt and ff_cold. No fix is made yet. A unit pair with a faster
+inactive edge would cost LSB, which already misses its limit at ss, so the fix
+is left to the work on corners, and the function row stays pending with its
+figure.
+
+13 Decision point and code runs out of step
+===========================================
+
+With the latch read 1 ns after its later input, M1 at tt still gave code 2 at
+1 ps below its decision point, where the ideal code is 1. In that code run the
+input of trace a reached M1 1.1 ps ahead of trace b, so M1 decided as it should
+for that run, and the point itself was off. The decision point came from runs
+without the logic and the codes from runs with the co-simulated logic, whose
+events set other time steps over more than 5 ns of propagation. The metastable
+bench now searches the decision point with the same logic in the deck as its
+code runs, so both take the same steps up to the decision.

@@ -92,6 +92,11 @@ the package `mtb/`, with its tests in `tests/`.
 
 ## 5 Simulation cost
 
+Every figure below is CPU time on one core of this machine, from the file
+times of the runs in the CI run of signoff/muntimebalance.toml, at tt unless
+named. The plan estimated 15 s for one conversion of mtb_core and as much again
+for its relaxation.
+
 COST_TABLE
 
 ## 6 Documents
