@@ -110,8 +110,11 @@ offset bench at tt with 1e-4, failed their operating point: gmin stepping,
 source stepping and the transient fallback all failed, and every node read NaN.
 The plain Newton start of the operating point had run the kit's MOS models into
 NaN. With the solver option noopiter, which goes to gmin stepping straight
-away, both decks converged, and every run now uses it. Single conversions keep
-reltol 1e-4, and only the long sweep and energy runs use 3e-4.
+away, both decks converged. In the next CI run sample 10 failed the same way
+with noopiter alone, and converged once the DC iteration limits itl1 and itl2
+were raised from 100 and 50 to 500. Every run now uses both. Single
+conversions keep reltol 1e-4, and only the long sweep and energy runs use
+3e-4.
 
 11 Co-simulated logic ahead of a rejected step
 ==============================================
