@@ -150,4 +150,7 @@ for that run, and the point itself was off. The decision point came from runs
 without the logic and the codes from runs with the co-simulated logic, whose
 events set other time steps over more than 5 ns of propagation. The metastable
 bench now searches the decision point with the same logic in the deck as its
-code runs, so both take the same steps up to the decision.
+code runs, so both take the same steps up to the decision. In the next CI run
+every 1 ps point gave its ideal code at every corner. Errors of one LSB remain
+at some 0.1 and 0.01 ps points, inside the metastability row. Their cause was
+not looked into.

@@ -23,14 +23,32 @@ code that the capture logic registers once per conversion and decodes.
 
 ## 1 Results
 
-The table below gives the figures measured so far. Every figure comes from the
-schematic (sg13_lv transistors with estimated wire loads) in ngspice, from the
-bench and corner named; none is from an extracted layout or the model yet.
+The table below gives the figures measured so far, all from the CI run of
+`signoff run signoff/muntimebalance.toml` on the schematic (sg13_lv transistors
+with estimated wire loads). None comes from an extracted layout or from the
+model yet, and the rows that are not met stand on the pending list.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Status |
+|---|---|---|---|---|---|---|---|
+| lsb | 14 to 32 ps | 26.5 | 41.8 | 41.9 | 17.7 | converter | pending at ss |
+| terr_typ | +-0.5 LSB at tt | 0.00 | | | | converter | met |
+| terr | +-0.8 LSB | 0.00 | 0.02 | 0.05 | 0.00 | converter | met |
+| offset_sigma | 0.4 LSB | 0.11 (30 samples) | | | | offset | met |
+| metastability | +-1 LSB | +-1 | +-1 | 0 | +1 | metastable | met |
+| energy | 4 pJ | 3.54 | | | | energy | met |
+| function_typ | +-1 LSB | 0 | | | | sweep | met |
+| function | +-1 LSB | 0 | 55 | 35 | 0 | sweep | pending at ss |
+| logic_bench, logic_reset | 0 | 0, 0 | | | | logic (Icarus) | met |
+| model_agreement, inl, dnl | | | | | | model | pending, no model yet |
+| flow_setup, flow_hold, flow_violations | | | | | | flow | pending, no flow yet |
+| conversion time, not a row | | 5.58 ns | 8.85 ns | 7.59 ns | 3.68 ns | converter | |
 
-The converter's codes at tt track dt in both signs (sweep bench, tt,
-schematic, `make demo` then `make plot`):
+Transitions are located to 0.05 LSB, so the transition errors are known to
+that resolution. The worst value of each corner is given, with its sign where
+it matters.
+
+The converter's codes at tt track dt in both signs. The plot is drawn by
+`make plot` from the sweep bench at tt in the same CI run (schematic):
 
 ![codes at tt](doc/codes_tt.png)
 
@@ -92,12 +110,25 @@ the package `mtb/`, with its tests in `tests/`.
 
 ## 5 Simulation cost
 
-Every figure below is CPU time on one core of this machine, from the file
-times of the runs in the CI run of signoff/muntimebalance.toml, at tt unless
-named. The plan estimated 15 s for one conversion of mtb_core and as much again
-for its relaxation.
+The table below compares measured CPU times with the estimates of the
+architecture document (section 7). Each ngspice run takes one core, and the
+times come from the run folders of the CI run of signoff/muntimebalance.toml,
+at tt unless named.
 
-COST_TABLE
+| Run | Estimate | Measured |
+|---|---|---|
+| One conversion of mtb_core (8.3 ns from the first edge, completion plus 1.5 ns, 5 ps step, reltol 1e-4) | 15 s | 30 to 40 s |
+| One 25 ns cycle of the sweep, conversion and relaxation with the logic (50 ps step, reltol 3e-4) | 30 s | 50 to 55 s |
+| converter bench, one corner | about 4 min | 20 to 23 min, 47 to 51 runs |
+| sweep bench, one corner | 8 min | 13 to 15 min |
+| metastable bench, one corner | 7 min | 45 to 48 min, 62 to 76 runs |
+| offset bench, 30 samples | 9 min | 93 min, 3.1 min a sample |
+| energy bench | | 9 min |
+| Whole CI run (.ci/run) on 8 cores, fault included | 30 min aimed at | 86 min (5155 s) |
+
+The converter's runs are long because Tm came out near 760 ps instead of
+220 ps, so a conversion lasts 5.6 ns at tt, and because each transition is
+confirmed by two full conversions.
 
 ## 6 Documents
 
