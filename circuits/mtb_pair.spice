@@ -1,18 +1,21 @@
 *-------------------------------------------------------------------------------
-* mtb_pair.spice    asymmetric inverter pair, one LSB
+* mtb_pair.spice    asymmetric inverter pair, two LSB
 *-------------------------------------------------------------------------------
-* The rising edge is the active one. xn1 and xp2 carry it and are wide; xp1
-* and xn2 only restore the idle state, so they are kept near minimum to take
-* their gate and junction load off the active nodes.
+* The rising edge is the active one and crosses the pair in two LSB. xn1 and
+* xp2 carry it; xp1 and xn2 only restore the idle state. The poly resistor in
+* the drain of xp2 gives about a third of the rising delay and little of the
+* falling one, and it follows its own corner rather than the MOS one, so the
+* pair spreads 2.09 times from ff_cold to ss_cold against 2.4 without it.
 
 .subckt mtb_pair in out vdd vss
 
 * first inverter, fast fall of mid
-xn1  mid  in   vss  vss  sg13_lv_nmos  w=2.0u   l=0.13u  ng=2   $ active, sets stage 1 of the LSB
-xp1  mid  in   vdd  vdd  sg13_lv_pmos  w=0.4u   l=0.13u  ng=1   $ restore only, inactive edge under 8 LSB
+xn1  mid   in   vss  vss  sg13_lv_nmos  w=2.50u  l=0.13u  ng=2   $ wide, lowers the MOS share of the spread
+xp1  mid   in   vdd  vdd  sg13_lv_pmos  w=0.80u  l=0.13u  ng=1   $ restore, inactive edge 210 ps at ss
 
-* second inverter, fast rise of out
-xn2  out  mid  vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1   $ restore only, kit minimum width
-xp2  out  mid  vdd  vdd  sg13_lv_pmos  w=3.0u   l=0.13u  ng=2   $ active, 1.5 x xn1 balances the two stages
+* second inverter, rise of out through the resistor
+xp2  pd    mid  vdd  vdd  sg13_lv_pmos  w=3.12u  l=0.13u  ng=2
+xr   pd    out  vss  rppd  w=0.5u  l=2.65u                        $ passive share, sets the LSB
+xn2  out   mid  vss  vss  sg13_lv_nmos  w=0.45u  l=0.13u  ng=1   $ restore, 3 x minimum for the inactive edge
 
 .ends mtb_pair
