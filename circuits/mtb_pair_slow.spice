@@ -1,10 +1,11 @@
 *-------------------------------------------------------------------------------
 * mtb_pair_slow.spice    unit pair with added gate load, three LSB
 *-------------------------------------------------------------------------------
-* The unit pair with a PMOS gate on mid. The load is on the MOS-driven stage,
-* where its extra delay follows the unit pair over corners within 5%; on out
-* it would follow the resistor and fall short at ss. The input devices are the
-* unit pair's, so the multiplexer of cell E1 sees equal loads on both outputs.
+* The unit pair with gate loads on both of its stages, so that its extra delay
+* holds one LSB over corners. A load on mid alone is NMOS-driven and runs 5%
+* long at ss_hot; the share on out, behind the resistor, runs short there.
+* The input devices are the unit pair's, so the multiplexer of cell E1 sees
+* equal loads on both outputs.
 
 .subckt mtb_pair_slow in out vdd vss
 
@@ -12,12 +13,13 @@
 xn1  mid   in   vss  vss  sg13_lv_nmos  w=2.50u  l=0.13u  ng=2
 xp1  mid   in   vdd  vdd  sg13_lv_pmos  w=0.80u  l=0.13u  ng=1
 
-* added gate load, one LSB
-xc   vdd   mid  vdd  vdd  sg13_lv_pmos  w=3.00u  l=0.50u  ng=1   $ trims the 1 LSB line
-
 * second inverter, as the unit pair
 xp2  pd    mid  vdd  vdd  sg13_lv_pmos  w=3.12u  l=0.13u  ng=2
 xr   pd    out  vss  rppd  w=0.5u  l=2.65u
 xn2  out   mid  vss  vss  sg13_lv_nmos  w=0.45u  l=0.13u  ng=1
+
+* added gate load, one LSB between them
+xcm  vdd   mid  vdd  vdd  sg13_lv_pmos  w=0.82u  l=0.50u  ng=1
+xco  vss   out  vss  vss  sg13_lv_nmos  w=2.20u  l=0.13u  ng=1
 
 .ends mtb_pair_slow
