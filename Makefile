@@ -6,11 +6,12 @@ PYTHON  ?= .venv/bin/python
 CONFIG  := signoff/muntimebalance.toml
 SIGNOFF := $(BUILD)/signoff/muntimebalance
 
-.PHONY: all venv demo test pytest signoff plot clean
+.PHONY: all venv demo test pytest signoff plot crossings clean
 
 all: venv cosim logic-netlist
 
 include logic/logic.mk
+include layout/layout.mk
 
 #-------------------------------------------------------------------------------
 # Python
@@ -25,11 +26,18 @@ venv: .venv/.installed
 	touch $@
 
 #-------------------------------------------------------------------------------
-# Converter at tt, its codes
+# A few conversions at tt, printed as they finish
 #-------------------------------------------------------------------------------
+# signoff sim keeps a command's output for its log, so the log is followed
+# while the bench runs.
+DEMO_RUN := $(BUILD)/signoff/demo.sim.demo
+
 demo: all
-	signoff sim $(CONFIG) sweep --corner tt
-	@cat $(BUILD)/signoff/muntimebalance.sim.sweep/spec/sweep/tt/sweep.csv
+	@rm -rf $(DEMO_RUN)
+	@signoff sim benches/demo.toml demo --corner tt > $(BUILD)/demo.txt 2>&1 & pid=$$!; \
+	    tail -F -s 1 --pid=$$pid $(DEMO_RUN)/spec/demo/tt/command.log 2>/dev/null; \
+	    wait $$pid; status=$$?; \
+	    tail -n 1 $(BUILD)/demo.txt; exit $$status
 
 #-------------------------------------------------------------------------------
 # Tests and sign-off
@@ -42,6 +50,7 @@ pytest: all
 signoff: all
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+	signoff run signoff/mtb_dline.toml
 	signoff run $(CONFIG)
 
 #-------------------------------------------------------------------------------
@@ -52,3 +61,17 @@ plot: venv
 
 clean:
 	rm -rf $(BUILD)
+
+#-------------------------------------------------------------------------------
+# Crossings, outside the sign-off
+#-------------------------------------------------------------------------------
+# Each run's output is kept even when a bench fails, and the table records it.
+CROSSINGS := ff_hot_lv,ff_hot,ss_res_bcs,ff_res_wcs
+
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	-signoff sim crossings/dline.toml dline --corner ss_cold,$(CROSSINGS) -j 3 \
+	    --out $(BUILD)/crossings/dline > $(BUILD)/crossings/dline.txt 2>&1
+	-signoff sim crossings/converter.toml converter sweep metastable --corner $(CROSSINGS) -j 5 \
+	    --out $(BUILD)/crossings/converter > $(BUILD)/crossings/converter.txt 2>&1
+	$(PYTHON) crossings/table.py doc/crossings.rst $(BUILD)/crossings/dline $(BUILD)/crossings/converter

@@ -1,58 +1,74 @@
 # ------------------------------------------------------------------------------
-# common.py    decks and runs shared by the converter benches
+# common.py    decks, runs and searches of the converter benches
 # ------------------------------------------------------------------------------
 
 import sys
+import threading
 from pathlib import Path
 
-from mtb import codes, spice, wave
+from mtb import capture, codes, liberty, netlist, spice, stimulus, transitions, wave
 
 ROOT = Path.cwd()
+CELL = ROOT / "circuits" / "mtb_cell.spice"
 CORE = ROOT / "circuits" / "mtb_core.spice"
-VVP = ROOT / "build" / "logic" / "mtb_logic.vvp"
-LOGIC_CELLS = ROOT / "build" / "logic" / "mtb_logic_cells.spice"
+LOGIC = ROOT / "build" / "logic"
+VVP = LOGIC / "mtb_logic.vvp"
+LOGIC_NETLIST = LOGIC / "mtb_logic_cells.v"
+LOGIC_CELLS = LOGIC / "mtb_logic_cells.spice"
 
-EDGE = 40e-12           # ramp of the PWL sources ahead of the kit drivers
-START = 1e-9            # first S edge
-PERIOD = 25e-9          # 40 MHz
-HIGH = 12.5e-9          # 50 % duty
-STEP = "5p"             # largest time step; edge times hold to about 0.3 ps
-LONG_RUN = "10p 0 50p"  # step for runs of many cycles, where only codes and charge are read
-REVERSAL_LIMIT = 60e-12 # logic ahead of the analog time, one long step, well under the 280 ps capture delay
-LONG_RELTOL = 3e-4      # with it, four pairs read 2 % slow, a gain that the LSB fit takes out
+EDGE       = 40e-12     # ramp of the PWL sources ahead of the kit drivers
+START      = 0.2e-9     # first edge of a single conversion
+RELEASE    = 0.05e-9    # reset release of the logic
+PERIOD     = 25e-9      # 40 MHz
+HIGH       = 12.5e-9    # 50 % duty
+STEP       = 10e-12     # largest time step
+CYCLE_STEP = 100e-12    # largest time step of the benches that run many cycles
+CYCLE_RELTOL = 3e-4     # and their tolerance, for codes and charge only
+SETTLE     = 0.1e-9     # after valid rises, before the code is read
+RUN_LIMIT  = 10e-9      # longest single conversion run, ahead of the falling edges
+REVERSAL   = 60e-12     # logic ahead of the analog time, well under the completion delay
+
+# The secant between two runs reads their latch differences while both are
+# under this share of vdd, where the latch still amplifies linearly.
+LIMIT = 0.25
+
+# At reltol 1e-4 and trtol 7 the input residue of cell 1 moves by about
+# 0.7 ps between runs 0.02 ps apart, which is numerical noise.
+NOISE_LSB = 0.05
+
+# S and R meet cell 5 by identical paths, so dt = 0 leaves it balanced and
+# its decision to numerical noise. The first run of a search is offset.
+FIRST_PROBE = 5e-12
 
 Q1 = [f"q1_{bit}" for bit in range(5, -1, -1)]
 Q2 = [f"q2_{bit}" for bit in range(5, -1, -1)]
 CODE = [f"code_{bit}" for bit in range(5, -1, -1)]
+CELLS = range(5, -1, -1)
+
+# the 16 LSB line from the output of its first pair to its end, 7 pairs
+LINE = ("xcore.xarray.l16_1", "xcore.xarray.b4", 14)
+
+
+def latch(cell):
+    return "xcore.xm0" if cell == 0 else f"xcore.xe{cell}.xm"
+
+
+def mutex_inputs(cell):
+    return f"xcore.ca{cell}", f"xcore.cb{cell}"
+
+
+def main(function):
+    try:
+        function()
+    except (spice.SimulationError, spice.SignoffError, wave.WaveformError, stimulus.StimulusError,
+            transitions.SearchError, liberty.LibertyError, netlist.NetlistError,
+            ValueError, RuntimeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 # ------------------------------------------------------------------------------
-# stimulus
-# ------------------------------------------------------------------------------
-
-def pwl(name, node, rises, vdd, high=HIGH):
-    """A clock of rising edges at the given times, each high for the given time."""
-    points = [(0.0, 0.0)]
-    for rise in sorted(rises):
-        points += [(rise, 0.0), (rise + EDGE, vdd), (rise + high, vdd), (rise + high + EDGE, 0.0)]
-    text = " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
-    return f"{name} {node} 0 pwl({text})"
-
-
-def cycles(intervals, start=START + 5e-9):
-    """S and R rising edges for one conversion a cycle, dt = t(R) - t(S)."""
-    s_rises, r_rises = [], []
-    for number, dt in enumerate(intervals):
-        base = start + number * PERIOD
-        if dt is not None and dt != float("inf"):
-            r_rises.append(base + dt)
-        if dt is not None and dt != float("-inf"):
-            s_rises.append(base)
-    return s_rises, r_rises
-
-
-# ------------------------------------------------------------------------------
-# runs
+# decks and runs
 # ------------------------------------------------------------------------------
 
 class Bench:
@@ -62,12 +78,92 @@ class Bench:
         self.vdd = self.signoff.vdd
         self.folder = self.signoff.folder
         self.runs = 0
+        self.step = STEP
+        self.reltol = None
+        self.timing = None
+        self.lock = threading.Lock()
+        self.idle = {}
 
-    def deck(self, s_rises, r_rises, stop, saves, logic="", step=STEP, high=HIGH, reltol=None):
+    def logic_timing(self):
+        if self.timing is None:
+            self.timing = capture.capture_timing(capture.liberty_path(self.signoff.corner), LOGIC_NETLIST)
+        return self.timing
+
+    def pin_loads(self):
+        """Capacitors that stand for the capture logic's input pins."""
+        timing = self.logic_timing()
+        ports = ["q1_5", "q1_4", "q1_3", "q1_2", "q1_1", "q1_0", "q2_0", "s", "r"]
+        nodes = Q1 + ["q2_0", "s_tap", "r_tap"]
+        return "\n".join(f"cpin_{port:<6} {node:<6} 0  {timing.loads_pf[port] * 1e-12:.4e}"
+                         for port, node in zip(ports, nodes))
+
+    def cosim_logic(self, release=RELEASE):
+        """mtb_logic in Icarus. ngspice lowers the case of sim_args, so the
+        model is linked into the run folder under a plain name."""
+        timing = self.logic_timing()
+        inputs = ["rst_n", "r_tap", "s_tap", "q2_0"] + Q1
+        digital_in = " ".join(f"d_{node}" for node in inputs)
+        digital_out = "d_valid " + " ".join(f"d_{name}" for name in CODE)
+        return "\n".join([
+            f"vrst_n  rst_n  0  pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {{vdd}})",
+            f"cpin_rst_n rst_n 0  {timing.loads_pf['rst_n'] * 1e-12:.4e}",
+            f"abridge_in  [{' '.join(inputs)}] [{digital_in}] logic_in",
+            f"alogic      [{digital_in}] [{digital_out}] logic_model",
+            f"abridge_out [{digital_out}] [valid {' '.join(CODE)}] logic_out",
+            ".model logic_in    adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+            f'.model logic_model d_cosim simulation="ivlng" delay=1p '
+            f'sim_args=["./logic.vvp" "+completion_delay_ns={timing.delay_ns:.4f}"]',
+            ".model logic_out   dac_bridge out_low=0 out_high={vdd} t_rise=1p t_fall=1p",
+        ])
+
+    def cell_logic(self, release=RELEASE):
+        """mtb_logic synthesised into kit cells, on the IP's supply."""
+        if not LOGIC_CELLS.is_file():
+            raise RuntimeError(f"{LOGIC_CELLS} is missing: run make logic-netlist first")
+        ports = " ".join(Q1) + " q2_0 s_tap r_tap rst_n " + " ".join(CODE) + " valid vdd 0"
+        return "\n".join([f".include {LOGIC_CELLS}",
+                          f"vrst_n  rst_n  0  pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {{vdd}})",
+                          f"xlogic {ports} mtb_logic_cells"])
+
+    def deck(self, s_rises, r_rises, stop, saves, logic="", stages=(), settle=0.0, high=HIGH):
+        """A transient of the core. It ends at stop, or once each stage in
+        turn has seen one of its conditions hold and a further settle time
+        has passed."""
+        # ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices, which
+        # doubles the time points. xtrtol keeps 7, so that runs with and
+        # without the co-simulated logic are held to the same tolerance.
+        control = ["set wr_singlescale", "set wr_vecnames", "set xtrtol=7"]
+        for number, stage in enumerate(stages):
+            if number:
+                control.append("delete all")
+            control += [f"stop when {condition}" for condition in stage]
+            control.append("run" if number == 0 else "resume")
+        if not stages:
+            control.append("run")
+        if stages and settle > 0:
+            control += ["delete all",
+                        f"let until = time[length(time) - 1] + {settle:.4e}",
+                        "stop when time > $&until",
+                        "resume"]
+        control.append("wrdata wave.txt " + " ".join(
+            node if node.startswith("i(") else f"v({node})" for node in saves))
         lines = [
+            *self.circuit(s_rises, r_rises, logic, high),
+            *self.start(logic),
+            f".tran {self.step:.4e} {stop:.6e} 0 {self.step:.4e}",
+            ".control",
+            *control,
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def circuit(self, s_rises, r_rises, logic="", high=HIGH):
+        return [
             f"* {self.name} bench, {self.signoff.corner}",
             f".include {self.signoff.header}",
             f".include {self.signoff.netlist}",
+            f".include {CELL}",
             f".include {CORE}",
             "",
             "* supplies, the IP's own and the drivers'",
@@ -75,29 +171,54 @@ class Bench:
             "vdd_drv  vdrv  0  {vdd}",
             "",
             "* S and R through kit buffers",
-            pwl("vs", "s_src", s_rises, self.vdd, high),
-            pwl("vr", "r_src", r_rises, self.vdd, high),
+            stimulus.pwl_source("vs", "s_src", s_rises, self.vdd, high, EDGE),
+            stimulus.pwl_source("vr", "r_src", r_rises, self.vdd, high, EDGE),
             "xdrv_s  s  s_src  vdrv 0  sg13g2_buf_1",
             "xdrv_r  r  r_src  vdrv 0  sg13g2_buf_1",
             "",
             "xcore s r " + " ".join(Q1) + " " + " ".join(Q2) + " s_tap r_tap vdd 0 mtb_core",
+            "",
             logic,
             "",
-            f".option reltol={reltol}" if reltol else "",
-            f".tran {step.split()[0]} {stop:.6e} {' '.join(step.split()[1:])}",
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "run",
-            "wrdata wave.txt " + " ".join(node if node.startswith("i(") else f"v({node})" for node in saves),
-            ".endc",
-            ".end",
         ]
-        return "\n".join(lines) + "\n"
+
+    def start(self, logic):
+        """How a run finds its operating point. With the header's tolerance it
+        starts from the idle node sets. The benches that loosen the tolerance
+        for many cycles go straight to gmin stepping instead: with node sets
+        at 3e-4 a sweep search run at ss_hot stopped on a time step too small
+        after its first pause."""
+        if self.reltol:
+            return [".option noopiter", f".option reltol={self.reltol:g}"]
+        return [f".include {self.nodesets(logic)}"]
+
+    def nodesets(self, logic):
+        """Node sets at the idle operating point, which every run of this
+        bench starts from. It is solved once by gmin stepping, and Newton
+        then starts next to it in each run, which saves a third of a short
+        run. The logic in kit cells is a circuit of its own; the
+        co-simulated logic and the pin loads do not move the analog one."""
+        kind = "cells" if LOGIC_CELLS.name in logic else "core"
+        with self.lock:
+            if kind not in self.idle:
+                self.idle[kind] = self.solve_idle(kind, logic if kind == "cells" else "")
+            return self.idle[kind]
+
+    def solve_idle(self, kind, logic):
+        folder = self.folder / f"idle_{kind}"
+        deck = "\n".join([*self.circuit([], [], logic),
+                          ".option noopiter",
+                          ".control", "op", "set width=1000", "print all > idle.txt", ".endc", ".end"]) + "\n"
+        spice.run_deck(deck, folder, "deck")
+        voltages = spice.operating_point(folder / "idle.txt")
+        path = folder / "nodesets.inc"
+        path.write_text("".join(f".nodeset v({node})={value:.6g}\n" for node, value in voltages.items()))
+        return path
 
     def run(self, deck, columns=()):
-        self.runs += 1
-        folder = self.folder / f"run{self.runs:03d}"
+        with self.lock:
+            self.runs += 1
+            folder = self.folder / f"run{self.runs:03d}"
         folder.mkdir(parents=True, exist_ok=True)
         if "logic.vvp" in deck:
             if not VVP.is_file():
@@ -105,52 +226,8 @@ class Bench:
             link = folder / "logic.vvp"
             link.unlink(missing_ok=True)
             link.symlink_to(VVP)
-        spice.run_deck(deck, folder, "deck", tolerated=spice.small_reversal(REVERSAL_LIMIT))
+        spice.run_deck(deck, folder, "deck", tolerated=spice.small_reversal(REVERSAL))
         return wave.read_wave(folder / "wave.txt", columns)
-
-
-# ------------------------------------------------------------------------------
-# logic
-# ------------------------------------------------------------------------------
-
-def reset(release=2e-9):
-    return f"vrst_n  rst_n  0  pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {{vdd}})"
-
-
-def cosim_logic(release=2e-9):
-    """mtb_logic in Icarus. ngspice lowers the case of sim_args, so the model
-    is linked into the run folder under a plain name."""
-    digital_in = "d_rst_n d_r d_s d_q2_0 " + " ".join(f"d_{name}" for name in Q1)
-    digital_out = "d_valid " + " ".join(f"d_{name}" for name in CODE)
-    return "\n".join([
-        reset(release),
-        f"abridge_in  [rst_n r_tap s_tap q2_0 {' '.join(Q1)}] [{digital_in}] logic_in",
-        f"alogic      [{digital_in}] [{digital_out}] logic_model",
-        f"abridge_out [{digital_out}] [valid {' '.join(CODE)}] logic_out",
-        ".model logic_in    adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-        '.model logic_model d_cosim simulation="ivlng" delay=1p sim_args=["./logic.vvp"]',
-        ".model logic_out   dac_bridge out_low=0 out_high={vdd} t_rise=1p t_fall=1p",
-    ])
-
-
-def cell_logic():
-    """mtb_logic synthesised into kit cells, on the IP's supply."""
-    if not LOGIC_CELLS.is_file():
-        raise RuntimeError(f"{LOGIC_CELLS} is missing: run make logic-netlist first")
-    ports = " ".join(Q1) + " q2_0 s_tap r_tap rst_n " + " ".join(CODE) + " valid vdd 0"
-    return "\n".join([f".include {LOGIC_CELLS}", reset(), f"xlogic {ports} mtb_logic_cells"])
-
-
-def code_at(record, time, vdd):
-    if wave.value_at(record, "v(valid)", time) < vdd / 2:
-        raise RuntimeError(f"{record.path}: valid is low at {time * 1e9:.3f} ns")
-    bits = wave.word_at(record, [f"v({name})" for name in CODE], time, vdd)
-    return codes.twos_complement(bits)
-
-
-def q1_code(record, time, vdd):
-    bits = wave.word_at(record, [f"v({name})" for name in Q1], time, vdd)
-    return codes.gray_to_code(bits)
 
 
 def edge(record, node, level, number=0, direction="rise"):
@@ -160,87 +237,213 @@ def edge(record, node, level, number=0, direction="rise"):
     return float(times[number])
 
 
-def main(function):
-    try:
-        function()
-    except (spice.SimulationError, spice.SignoffError, wave.WaveformError, ValueError, RuntimeError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+def code_at(record, time, vdd):
+    if wave.value_at(record, "v(valid)", time) < vdd / 2:
+        raise RuntimeError(f"{record.path}: valid is low at {time * 1e9:.3f} ns")
+    return codes.twos_complement(wave.word_at(record, [f"v({name})" for name in CODE], time, vdd))
 
 
 # ------------------------------------------------------------------------------
-# timing of a lone S edge
+# single conversions
 # ------------------------------------------------------------------------------
 
-LONE_EDGE = START + 0.2e-9
-READ_AFTER = 1e-9       # latch read time after its later input
+class Conversion:
+    """One conversion of the core, stopped once a cell has decided or run to
+    completion with the co-simulated logic."""
 
+    SAVES = (["s", "r"] + Q1 + Q2 + list(LINE[:2])
+             + [node for cell in CELLS for node in mutex_inputs(cell)]
+             + [f"{latch(cell)}.{node}" for cell in CELLS for node in ("n1", "n2")])
 
-class Lone:
-    """A lone S edge crosses every line. It gives the LSB estimate, the arrival
-    at each cell and the completion time, from which the other runs take their
-    lengths. The estimate leaves out the line's first pair, whose input edge
-    comes through a transmission gate and is slower than the rest."""
-
-    def __init__(self, bench, full=True):
+    def __init__(self, bench, dt, until=None):
+        self.bench = bench
+        self.dt = float(dt)
+        self.full = until is None
         vdd = bench.vdd
-        nodes = ["xcore.xarray.line16_1", "xcore.b4", "xcore.ca5"]
-        # after cell E5 the lone edge stays in trace b, and M0 grants q2
-        if full:
-            nodes += [f"xcore.cb{cell}" for cell in range(5)] + Q1 + ["q2_0"]
-        record = bench.run(bench.deck([LONE_EDGE], [], START + (12e-9 if full else 4e-9), nodes))
-        self.lsb = (edge(record, "xcore.b4", vdd / 2) - edge(record, "xcore.xarray.line16_1", vdd / 2)) / 15
-        self.arrival = {5: edge(record, "xcore.ca5", vdd / 2) - LONE_EDGE}
-        if full:
-            self.arrival |= {cell: edge(record, f"xcore.cb{cell}", vdd / 2) - LONE_EDGE for cell in range(5)}
-            self.completion = edge(record, "q2_0", vdd / 2) - LONE_EDGE
-            self.code = q1_code(record, record.time[-1], vdd)
+        s_rise, r_rise = START + max(0.0, -self.dt), START + max(0.0, self.dt)
+        stop = START + abs(self.dt) + RUN_LIMIT
+        logic = bench.pin_loads()
+        saves = self.SAVES
+        level = f"{vdd / 2:.4g}"
+        if self.full:
+            logic += "\n" + bench.cosim_logic()
+            saves = saves + ["valid"] + CODE
+            stages, settle = [[f"v(valid) > {level}"]], SETTLE
+        else:
+            # both inputs of the cell, then its grant
+            stages = [[f"v({node}) > {level}"] for node in mutex_inputs(until)]
+            stages.append([f"v(q1_{until}) > {level}", f"v(q2_{until}) > {level}"])
+            settle = 0.0
+        self.record = bench.run(bench.deck([s_rise], [r_rise], stop, saves, logic=logic,
+                                           stages=stages, settle=settle))
+
+    def rise(self, node):
+        return edge(self.record, node, self.bench.vdd / 2)
+
+    def reached(self, node):
+        return len(wave.crossings(self.record, f"v({node})", self.bench.vdd / 2, "rise")) > 0
+
+    def first_edge(self):
+        return min(self.rise("s"), self.rise("r"))
+
+    def side(self, cell):
+        """+1 when the cell granted trace a (q1), -1 for trace b."""
+        times = [wave.crossings(self.record, f"v(q{grant}_{cell})", self.bench.vdd / 2, "rise")
+                 for grant in (1, 2)]
+        if not len(times[0]) and not len(times[1]):
+            raise wave.WaveformError(f"{self.record.path}: cell {cell} has not decided")
+        if not len(times[1]) or (len(times[0]) and times[0][0] < times[1][0]):
+            return 1
+        return -1
+
+    def grants_above(self, cell):
+        return tuple(1 if self.side(above) > 0 else 0 for above in range(5, cell, -1))
+
+    def residue(self, cell):
+        a, b = mutex_inputs(cell)
+        return self.rise(b) - self.rise(a)
+
+    def spread(self, cell, slope):
+        """Latch difference v(n2) - v(n1) after the later input, signed so
+        that it is positive towards the higher code."""
+        later = max(self.rise(node) for node in mutex_inputs(cell))
+        kept = self.record.time >= later
+        difference = self.record[f"v({latch(cell)}.n2)"] - self.record[f"v({latch(cell)}.n1)"]
+        return self.record.time[kept] - later, slope * difference[kept]
+
+    def code(self):
+        if not self.full:
+            raise RuntimeError(f"{self.record.path}: a run stopped at a decision has no code")
+        return code_at(self.record, self.record.time[-1], self.bench.vdd)
+
+    def completion(self):
+        rises = [self.rise(grant) for grant in ("q1_0", "q2_0") if self.reached(grant)]
+        if not rises:
+            raise wave.WaveformError(f"{self.record.path}: no completion")
+        return min(rises) - self.first_edge()
+
+    def line_lsb(self):
+        start, end, lsb = LINE
+        return (self.rise(end) - self.rise(start)) / lsb
+
+    def estimates(self):
+        """Transition estimate of every cell that decided in this run."""
+        found = {}
+        for cell in CELLS:
+            try:
+                above = self.grants_above(cell)
+                self.side(cell)
+                residue = self.residue(cell)
+            except wave.WaveformError:
+                break
+            k = transitions.decided_transition(cell, above)
+            found[k] = transitions.estimate_from_residue(self.dt, residue, transitions.residue_slope(above))
+        return found
 
 
 # ------------------------------------------------------------------------------
-# decisions
+# searches
 # ------------------------------------------------------------------------------
 
-def decision_point(bench, lone, cell, centre, half_width, xtol, max_runs, widen=3, logic=False):
-    """dt at which MUTEX cell decides neither way, from its latch's differential
-    voltage at a fixed time. The bracket is widened up to the given number of
-    times while it shows no sign change. With logic, the runs carry the same
-    co-simulated logic as the code runs that follow, so that both take the
-    same time steps up to the decision."""
-    from mtb import transitions
+class Searches:
+    """Transition estimates from the residues of a few conversions, then
+    each transition located between two final conversions either side."""
 
-    vdd = bench.vdd
-    n1, n2 = f"xcore.xm{cell}.n1", f"xcore.xm{cell}.n2"
-    inputs = [f"xcore.ca{cell}", f"xcore.cb{cell}"]
-    read = {}
+    def __init__(self, bench):
+        self.bench = bench
+        self.estimate = {}
+        self.lsb = None
+        self.completions = []
+        self.conversions = []
 
-    # The latch is read 1 ns after its later input, ten time constants even at
-    # ss_cold. Read 60 ps after, the zero lay 2 ps of input separation away from
-    # the final decision of M1, whose two inputs come by different paths.
-    def latch(dt):
-        stop = read.get("time", LONE_EDGE + lone.arrival[cell] + abs(dt) + READ_AFTER + 0.5e-9) + 50e-12
-        record = bench.run(bench.deck([LONE_EDGE], [LONE_EDGE + dt], stop, [n1, n2] + inputs,
-                                      logic=cosim_logic(release=0.5e-9) if logic else ""))
-        if "time" not in read:
-            read["time"] = max(edge(record, node, vdd / 2) for node in inputs) + READ_AFTER
-        return wave.value_at(record, f"v({n2})", read["time"]) - wave.value_at(record, f"v({n1})", read["time"])
+    def take(self, conversion):
+        for k, value in conversion.estimates().items():
+            self.estimate.setdefault(k, value)
+        if self.lsb is None and conversion.reached(LINE[1]):
+            self.lsb = conversion.line_lsb()
+        if conversion.full:
+            self.completions.append(conversion.completion())
+        self.conversions.append(conversion)
 
-    for attempt in range(widen + 1):
-        try:
-            return transitions.find_root(latch, centre - half_width, centre + half_width, xtol, max_runs).x
-        except transitions.RootError as error:
-            if "no sign change" not in str(error) or attempt == widen:
-                raise
-            half_width *= 2
+    def estimate_all(self, wanted, max_runs=4):
+        """Runs until every wanted transition has an estimate. Later runs sit
+        half an LSB inside the code below the missing transition nearest to
+        zero, so that the cells above take its path, and each stops once the
+        deepest cell that a missing transition of that sign needs has
+        decided. Cell 4 decides after the 16 LSB line, which gives the LSB."""
+        def depth(transitions_left):
+            return min([4] + [transitions.deciding_cell(k)[0] for k in transitions_left])
 
+        dt, missing = FIRST_PROBE, list(wanted)
+        until = depth(missing)
+        for _ in range(max_runs):
+            self.take(Conversion(self.bench, dt, until=until))
+            missing = [k for k in wanted if k not in self.estimate]
+            if not missing:
+                return self.estimate
+            zero = self.estimate.get(0)
+            if zero is None:
+                raise transitions.SearchError("cell 5 gave no estimate of the zero")
+            k = min(missing, key=abs)
+            dt = zero + (k - 0.5) * self.lsb
+            until = depth([other for other in missing if (other > 0) == (k > 0)])
+        raise transitions.SearchError(f"no estimate of transitions {missing} within {max_runs} runs")
 
-def conversion_code(bench, lone, dt, logic=False, reltol=None):
-    """Code of one conversion, from the grants or through the logic."""
-    vdd = bench.vdd
-    stop = LONE_EDGE + max(0.0, dt) + lone.completion + 1.5e-9
-    if logic:
-        record = bench.run(bench.deck([LONE_EDGE], [LONE_EDGE + dt], stop, ["valid"] + CODE,
-                                      logic=cosim_logic(release=0.5e-9), reltol=reltol))
-        return code_at(record, record.time[-1], vdd)
-    record = bench.run(bench.deck([LONE_EDGE], [LONE_EDGE + dt], stop, Q1, reltol=reltol))
-    return q1_code(record, record.time[-1], vdd)
+    def outcome(self, conversion, k):
+        """A conversion as a trial of transition k's search."""
+        cell, above = transitions.deciding_cell(k)
+        slope = transitions.residue_slope(above)
+        if conversion.grants_above(cell) != above:
+            raise transitions.SearchError(f"dt {conversion.dt:.6g}: the cells above cell {cell} left the "
+                                          f"path of transition {k}")
+        return transitions.Trial(conversion.dt, conversion.side(cell) == slope, conversion.full,
+                                 conversion.code() if conversion.full else None, conversion.spread(cell, slope))
+
+    def seeds(self, k):
+        """Runs made so far that followed transition k's path."""
+        cell, above = transitions.deciding_cell(k)
+        found = []
+        for conversion in self.conversions:
+            try:
+                if conversion.grants_above(cell) == above:
+                    found.append(self.outcome(conversion, k))
+            except wave.WaveformError:
+                continue
+        return found
+
+    def trial(self, k, logic=True, all_final=False):
+        """Runs of one transition's search. Final runs carry the logic and go
+        to completion unless logic is off, when every run stops at the
+        deciding cell. With all_final, every run is a final one."""
+        cell = transitions.deciding_cell(k)[0]
+        done = {}
+
+        def run(dt, final):
+            full = (final or all_final) and logic
+            key = (round(dt, 19), full)
+            if key not in done:
+                conversion = Conversion(self.bench, dt, until=None if full else cell)
+                self.take(conversion)
+                done[key] = self.outcome(conversion, k)
+            return done[key]
+        return run
+
+    def locate(self, k, half_lsb=0.025, probe_lsb=0.05, max_runs=10, logic=True, confirm=True, seeds=(),
+               trust=6):
+        """Transition to 2 half_lsb. The final pair carries the logic unless
+        logic is off, and its codes confirm the transition unless confirm is
+        off."""
+        located = transitions.locate(self.trial(k, logic=logic), self.estimate[k], half_lsb * self.lsb,
+                                     max_runs, first_step=probe_lsb * self.lsb, limit=LIMIT * self.bench.vdd,
+                                     seeds=seeds, trust=trust)
+        if logic and confirm:
+            transitions.confirm(located, k)
+        return located
+
+    def decision(self, k, half, probe_lsb=0.05, max_runs=10, all_final=False):
+        """Decision point of a cell to 2 half, between two final runs. With
+        all_final, the search bisects within NOISE_LSB, where the simulated
+        decisions of cells 1 and 0 flip back and forth."""
+        return transitions.locate(self.trial(k, all_final=all_final), self.estimate[k], half, max_runs,
+                                  first_step=probe_lsb * self.lsb, limit=LIMIT * self.bench.vdd,
+                                  noise=NOISE_LSB * self.lsb if all_final else 0.0)

@@ -2,21 +2,43 @@
 # offset.py    zero-crossing offset of one mismatch sample
 # ------------------------------------------------------------------------------
 
-from mtb import spice
+import numpy as np
 
-from .common import Bench, Lone, decision_point, main
+from mtb import spice, transitions
 
-MAX_RUNS = 12           # to 0.01 LSB, finer than the 0.05 LSB of the transitions
+from .common import LINE, Bench, Searches, main
+
+# Samples whose final pair runs to completion through the logic. The others
+# stop at cell 5's decision, whose grant gives the sign of the code, because
+# two whole conversions would double the cost of each of the 30 samples.
+CODE_SAMPLES = 3
 
 
 def main_bench():
     bench = Bench("offset")
+    searches = Searches(bench)
+    searches.estimate_all([0])
 
-    # this sample's LSB, from its own 16-unit line
-    lone = Lone(bench, full=False)
-    zero = decision_point(bench, lone, 5, 0.0, 1.5 * lone.lsb, 0.01 * lone.lsb, MAX_RUNS)
-    spice.print_figure("offset_lsb", zero / lone.lsb)
-    spice.print_figure("sample_lsb_ps", lone.lsb * 1e12)
+    # The first run serves as one side of the search, and the final pair
+    # must change sign across the zero. Cell 5 sees both events by equal
+    # paths and its latch difference is linear over a wide bracket, so a
+    # secant over 16 half widths goes straight to the final pair.
+    seed = bench.signoff.seed
+    whole = seed is None or seed <= CODE_SAMPLES
+    located = searches.locate(0, seeds=searches.seeds(0), logic=whole, confirm=False, trust=16)
+
+    # this sample's LSB, from its own 16 LSB line in every run that crossed it
+    lsbs = [conversion.line_lsb() for conversion in searches.conversions
+            if conversion.full or conversion.reached(LINE[1])]
+    lsb = float(np.mean(lsbs))
+    spice.print_figure("offset_lsb", located.point / lsb)
+    spice.print_figure("sample_lsb_ps", lsb * 1e12)
+    if whole:
+        transitions.confirm_zero(located)
+        print(f"codes {located.below.code} and {located.above.code} either side of the zero", flush=True)
+    else:
+        transitions.confirm_sign(located)
+        print("cell 5 grants trace b below the zero and trace a above it; codes not run", flush=True)
 
 
 if __name__ == "__main__":

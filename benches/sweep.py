@@ -1,62 +1,101 @@
 # ------------------------------------------------------------------------------
-# sweep.py    codes of 16 conversions at 40 MHz
+# sweep.py    codes of conversions at 40 MHz, cycle after cycle
 # ------------------------------------------------------------------------------
+
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from mtb import codes, spice
+from mtb import codes, spice, stimulus, wave
 
-from .common import LONG_RELTOL, LONG_RUN, Bench, Lone, PERIOD, START, cosim_logic, code_at, cycles, edge, main
+from .common import CYCLE_STEP, PERIOD, START, Bench, Searches, code_at, main
 
-SEED = 2026
-# two per code class mod 4 on each side, and past the range
-IN_RANGE = [-29, 5, -18, 14, -11, 23, -4, 0, -1, 30]
-BEYOND = [5e-9, -1e-9, 3e-9, -3e-9, 1e-9, -5e-9]
-ORDER = [0, "+5", 1, "-1", 2, "+3", 3, 4, "-3", 5, 6, "+1", 7, 8, "-5", 9]
-START_CYCLES = START + 5e-9
+# Each in-range point is (code, fraction of an LSB above its transition).
+# The cycle after each point beyond the range must still convert.
+TYPICAL = [
+    [(11, 0.5), (12, 0.5), ("ns", 5), (-1, 0.1), (0, 0.9), ("ns", -5), (1, 0.1), (-2, 0.9),
+     ("ns", 3), (-8, 0.5), (-7, 0.5), (1, 0.9)],
+    [(-2, 0.1), ("ns", -3), (-3, 0.9), ("ns", 1), (2, 0.1), ("ns", -1), (29, 0.5), (30, 0.5),
+     (-30, 0.5), (-29, 0.5), (23, 0.5), (-20, 0.5)],
+]
+CORNER = [[("ns", 5), (-27, 0.5), ("ns", -5), (25, 0.5), (5, 0.5), (6, 0.5), (-12, 0.5), (17, 0.5)]]
+
+# pairs one LSB apart at mid-code, whose codes must differ by exactly one
+ADJACENT = [((11, 0.5), (12, 0.5)), ((-8, 0.5), (-7, 0.5)), ((29, 0.5), (30, 0.5)),
+            ((-30, 0.5), (-29, 0.5)), ((5, 0.5), (6, 0.5))]
+
+START_CYCLES = START + 2e-9
+READ_BEFORE  = 0.3e-9   # code read this long before the next cycle's first edge
 
 
-def intervals(lsb):
-    fraction = np.random.default_rng(SEED).uniform(0.3, 0.7, len(IN_RANGE))
-    inside = [(code + part) * lsb for code, part in zip(IN_RANGE, fraction)]
-    beyond = {"+5": 5e-9, "-1": -1e-9, "+3": 3e-9, "-3": -3e-9, "+1": 1e-9, "-5": -5e-9}
-    return [inside[item] if isinstance(item, int) else beyond[item] for item in ORDER]
+def interval(point, zero, lsb):
+    kind, value = point
+    if kind == "ns":
+        return value * 1e-9
+    return zero + (kind + value) * lsb
+
+
+def cycles(bench, points, zero, lsb, logic):
+    """One transient of conversions at 40 MHz, and the code of each."""
+    dts = [interval(point, zero, lsb) for point in points]
+    s_rises, r_rises = stimulus.cycles(dts, START_CYCLES, PERIOD)
+    stimulus.check_intervals(s_rises, r_rises, dts, START_CYCLES, PERIOD)
+    stop = START_CYCLES + len(dts) * PERIOD
+    reads = [START_CYCLES + n * PERIOD - READ_BEFORE for n in range(1, len(dts))] + [stop - READ_BEFORE]
+
+    saves = ["valid"] + [f"code_{bit}" for bit in range(5, -1, -1)]
+    record = bench.run(bench.deck(s_rises, r_rises, stop, saves, logic=logic))
+    if record.time[-1] < stop * (1 - 1e-9):
+        raise wave.WaveformError(f"{record.path}: the run ended at {record.time[-1]:.6g} s, before {stop:.6g} s")
+    return dts, [code_at(record, time, bench.vdd) for time in reads]
 
 
 def main_bench():
+    # Every run of this bench, the searches too, takes the longer largest
+    # step, which sets the cost of the idle half of each cycle. The bench's
+    # own LSB and zero come from the same setting. At a reltol of 3e-4
+    # mid-code points near the ends of the range came out one code off at
+    # ss_hot, where every point was exact at the header's 1e-4.
     bench = Bench("sweep")
+    bench.step = CYCLE_STEP
     vdd = bench.vdd
 
-    estimate = Lone(bench, full=False).lsb
+    # LSB and zero of this bench, from the residues at the deciding latches'
+    # inputs in runs that stop at cells 5 and 4
+    searches = Searches(bench)
+    found = searches.estimate_all([0, 16, -16])
+    lsb = (found[16] - found[-16]) / 32
+    zero = found[0]
+    if not lsb > 0:
+        raise ValueError(f"LSB {lsb:.4g} is not positive")
 
-    dts = intervals(estimate)
-    s_rises, r_rises = cycles(dts, START_CYCLES)
-    firsts = [START_CYCLES + number * PERIOD + min(0.0, dt) for number, dt in enumerate(dts)]
-    stop = START_CYCLES + len(dts) * PERIOD
-    reads = [first - 0.3e-9 for first in firsts[1:]] + [stop - 0.1e-9]
-
-    saves = ["s", "r", "valid"] + [f"code_{bit}" for bit in range(5, -1, -1)]
-    record = bench.run(bench.deck(s_rises, r_rises, stop, saves, logic=cosim_logic(), step=LONG_RUN, reltol=LONG_RELTOL))
-
-    # dt at the converter's pins
-    s_edges = [edge(record, "s", vdd / 2, n) for n in range(len(s_rises))]
-    r_edges = [edge(record, "r", vdd / 2, n) for n in range(len(r_rises))]
-    offset = np.mean([r - s for r, s in zip(r_edges, s_edges)]) - np.mean(np.array(r_rises) - np.array(s_rises))
-    measured = np.array(dts) + offset
-
-    found = np.array([code_at(record, time, vdd) for time in reads])
-    lsb = codes.fit_lsb(measured, found)
-    errors = codes.code_errors(measured, found, lsb)
+    # At tt the cycles run as two transients side by side, so that the
+    # bench stays well inside its time limit. Each transient starts idle,
+    # and every point beyond the range is followed by its next conversion in
+    # the same transient.
+    runs = TYPICAL if bench.signoff.corner == "tt" else CORNER
+    logic = bench.pin_loads() + "\n" + bench.cosim_logic()
+    with ThreadPoolExecutor(len(runs)) as pool:
+        results = list(pool.map(lambda run: cycles(bench, run, zero, lsb, logic), runs))
+    points = [point for run in runs for point in run]
+    dts = [dt for found in results for dt in found[0]]
+    found_codes = [code for found in results for code in found[1]]
+    errors = codes.code_errors(dts, found_codes, lsb, zero)
+    ideal = np.array(found_codes) - errors
 
     table = bench.folder / "sweep.csv"
     with table.open("w") as out:
-        out.write("dt_ps,code,ideal,error\n")
-        for dt, code, error in zip(measured, found, errors):
-            out.write(f"{dt * 1e12:.3f},{code},{code - error},{error}\n")
+        out.write("dt_ps,code,ideal,error,lsb_ps,zero_ps\n")
+        for dt, code, expected, error in zip(dts, found_codes, ideal, errors):
+            out.write(f"{dt * 1e12:.3f},{code},{expected},{error},{lsb * 1e12:.4f},{zero * 1e12:.4f}\n")
 
-    spice.print_figure("fitted_lsb_ps", lsb * 1e12)
     for error in errors:
         spice.print_figure("code_error_lsb", error)
+    for first, second in ADJACENT:
+        if first in points and second in points:
+            step = found_codes[points.index(second)] - found_codes[points.index(first)]
+            spice.print_figure("code_step_lsb", step)
+    spice.print_figure("lsb_ps", lsb * 1e12)
 
 
 if __name__ == "__main__":

@@ -3,10 +3,9 @@
 *-------------------------------------------------------------------------------
 * The drawn core. Each line runs from its multiplexer's line output to the
 * cell-input pair on trace b of the next cell; each bypass runs from the pass
-* output to the cell-input pair on trace a. The capacitors are wire estimates
-* (0.4 fF from pair to pair, 2 fF for a line's return and for its bypass),
-* which go once the array is extracted. The dummy units of the layout have
-* every terminal on a supply, so LVS drops them and they are not drawn here.
+* output to the cell-input pair on trace a. Wiring comes from the extracted
+* layout. The dummy units of the layout have every terminal on a supply, so
+* LVS drops them and they are not drawn here.
 
 .subckt mtb_dline
 + a5 b5 ca5 cb5
@@ -40,50 +39,23 @@ xl16_4   l16_4  l16_5  vdd vss  mtb_pair
 xl16_5   l16_5  l16_6  vdd vss  mtb_pair
 xl16_6   l16_6  l16_7  vdd vss  mtb_pair
 xl16_7   l16_7  b4  vdd vss  mtb_pair
-cw_l16_1    l16_1    vss  0.4f
-cw_l16_2    l16_2    vss  0.4f
-cw_l16_3    l16_3    vss  0.4f
-cw_l16_4    l16_4    vss  0.4f
-cw_l16_5    l16_5    vss  0.4f
-cw_l16_6    l16_6    vss  0.4f
-cw_l16_7    l16_7    vss  0.4f
-cw_b4      b4   vss  0.4f
-cw_a4      a4   vss  2f
-cw_line5   line5  vss  2f
 
 *--------------------------------------------------------------- line of 8, cell E4
 xl8_0   line4  l8_1  vdd vss  mtb_pair
 xl8_1   l8_1  l8_2  vdd vss  mtb_pair
 xl8_2   l8_2  l8_3  vdd vss  mtb_pair
 xl8_3   l8_3  b3  vdd vss  mtb_pair
-cw_l8_1     l8_1     vss  0.4f
-cw_l8_2     l8_2     vss  0.4f
-cw_l8_3     l8_3     vss  0.4f
-cw_b3      b3   vss  0.4f
-cw_a3      a3   vss  2f
-cw_line4   line4  vss  2f
 
 *--------------------------------------------------------------- line of 4, cell E3
 xl4_0   line3  l4_1  vdd vss  mtb_pair
 xl4_1   l4_1  b2  vdd vss  mtb_pair
-cw_l4_1     l4_1     vss  0.4f
-cw_b2      b2   vss  0.4f
-cw_a2      a2   vss  2f
-cw_line3   line3  vss  2f
 
 *--------------------------------------------------------------- line of 2, cell E2
 xl2_0   line2  b1  vdd vss  mtb_pair
-cw_b1      b1   vss  0.4f
-cw_a1      a1   vss  2f
-cw_line2   line2  vss  2f
 
 *--------------------------------------------------------------- line of 1, cell E1
 * slow pair on the line path against a unit pair on the pass path
 xl1_slow  line1  b0  vdd vss  mtb_pair_slow
 xl1_pass  pass1  a0  vdd vss  mtb_pair
-cw_line1  line1  vss  2f
-cw_pass1  pass1  vss  2f
-cw_b0     b0     vss  0.4f
-cw_a0     a0     vss  0.4f
 
 .ends mtb_dline

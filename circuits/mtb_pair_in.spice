@@ -9,8 +9,8 @@
 .subckt mtb_pair_in in out vdd vss
 
 * first inverter, as the unit pair
-xn1  mid   in   vss  vss  sg13_lv_nmos  w=2.50u  l=0.13u  ng=2
-xp1  mid   in   vdd  vdd  sg13_lv_pmos  w=0.80u  l=0.13u  ng=1
+xn1  mid   in   vss  vss  sg13_lv_nmos  w=2.40u  l=0.13u  ng=2
+xp1  mid   in   vdd  vdd  sg13_lv_pmos  w=0.90u  l=0.13u  ng=1
 
 * second inverter, same load on mid as the unit pair
 xp2  out   mid  vdd  vdd  sg13_lv_pmos  w=2.50u  l=0.13u  ng=2

@@ -154,3 +154,159 @@ code runs, so both take the same steps up to the decision. In the next CI run
 every 1 ps point gave its ideal code at every corner. Errors of one LSB remain
 at some 0.1 and 0.01 ps points, inside the metastability row. Their cause was
 not looked into.
+
+14 Inactive edge of the revision 2 pair
+=======================================
+
+The resistor pair of the plan (xn1 1.5 um, xp2 2.25 um, xp1 0.3 um, xn2
+0.15 um, rppd 0.5 x 5.5 um) fell in 304 ps at ss in a chain of pairs, against
+the 250 ps that relaxation allows. Two restoring devices were too weak for
+their loads: xp1 charged the gate of xp2, and xn2 at the kit's minimum width
+discharged the next pair's xn1. Widening only the restoring devices slowed the
+rising edge and widened the corner spread, because they then load the active
+nodes. The fix was to widen all four devices together, the active ones most,
+and shorten the resistor: xn1 2.5 um, xp1 0.8 um, xp2 3.12 um, xn2 0.45 um,
+rppd 0.5 x 2.65 um gave 40.4 ps rising and 213 ps falling at ss in the chain,
+with the same spread of 2.09.
+
+15 Lines short of their weight
+==============================
+
+In the first revision 2 array every line came out about 8.5 ps (0.43 LSB) short
+of its weight at tt: the 8, 4 and 2 LSB lines read 7.79, 3.68 and 1.63 LSB
+against the 16 LSB line, and the +1 transition sat at 1.33 LSB. The pass output
+of each multiplexer carried a 2 fF bypass estimate that the line output did
+not, so the edge into the trace-a cell-input pair was slower than the one into
+the line's first pair. Both outputs now carry equal loads, and the return of
+each line is short. In the schematic array the lines then read within 0.06 LSB
+of their weights at every corner.
+
+16 Slow pair measured in a chain
+================================
+
+A PMOS gate load of 3 x 0.5 um on mid made the slow pair one LSB longer than the
+unit pair in a chain driven by pairs, but 1.59 LSB longer in the array, where a
+multiplexer's slower edge drives it. That load, all of it on the NMOS-driven
+stage, also ran 7% long at ss_hot against ss_cold. The load is now shared
+between mid and out and trimmed in the array with the multiplexers ahead of
+it, where the 1 LSB line reads 0.95 to 1.03 LSB over the four corners.
+
+17 Wiring of the first drawn array
+==================================
+
+The first layout drew each device in its own guard ring and joined them with
+metal2 spines. Extracted, mid carried 3.15 fF, the resistor node 1.1 fF and each
+pair-to-pair net 2.8 fF, against about 0.4 fF assumed, so the 16 LSB line read
+37.8 ps per LSB at ss_cold against the 32 ps limit, and the spread from ff_cold
+to ss_cold widened from 2.10 to 2.15 because the extra load on mid is driven by
+MOS alone. The units were redrawn as two columns of stacked NMOS and PMOS on
+shared rails and taps, with the resistor against xp2, and carry 0.75 fF, 0.46 fF
+and 1.05 fF. The pair was then re-centred on the extraction: xn1 2.4 um, xp1
+0.9 um, xp2 4.9 um, xn2 0.5 um, rppd 0.5 x 3.35 um. The narrower xn1 and wider
+xp2 lower the MOS share of the spread, and the drawn pair spreads 2.06 times.
+
+18 Dummy devices in the simulated netlist
+=========================================
+
+The dummy units were first drawn as full pairs with every terminal on a supply.
+LVS drops such devices, but the extracted netlist that the benches simulate
+kept all 180 of them, and a device costs as much to evaluate as an active one,
+so one conversion took 50% longer than on the schematic array. The dummy
+devices are now drawn as poly over field, with rails, taps, well and resistor
+kept, and the netlist holds no dummy MOS.
+
+19 Resistor shorted by its own wiring
+=====================================
+
+In the first layout script the wires to both resistor heads overlapped once the
+resistor was shorter than about 1.8 um, so the resistor was shorted. Runs with
+shorter resistors read 16 ps at tt and a spread of 2.42, the figures of a pair
+without resistor. The redrawn unit lands the lower head on the out wire and
+the upper one on the resistor node, and it was checked from 1.0 to 5.0 um in
+the extracted netlist, because the sign-off LVS does not compare resistor
+bodies.
+
+20 Tm not following the latch
+=============================
+
+The first Tm slowed its rising edge with 1 um channels. It ran 1.28 times
+longer at ss_hot than at ss_cold and 0.82 times at tt, while the latch's
+resolution ran 0.90 and 0.52 times, so Tm was 2.2 times what tt needed. Its
+slow devices are now stacks of minimum-length devices, whose threshold rises at
+cold as the latch devices' does (0.97 and 0.61 times). The stacks match worse
+than long devices (about 1.3% of Tm a chain in isolated runs against 0.8%), but
+the cell mismatch bench showed no gain from long devices in the whole cell
+(0.368 LSB against 0.343 LSB).
+
+21 Slow Tm falling edge
+=======================
+
+The first Tm chains fell in 250 to 380 ps at ss, because their restoring
+devices were weak against the gate loads of the next stages. Five chains sit in
+the relaxation path. Stronger restoring devices bring the fall to 194 ps at
+ss.
+
+22 MUTEX skewing its inputs
+===========================
+
+With 6 um input devices the MUTEX loaded the trace that won with a
+state-dependent gate capacitance, so that trace reached Tm 1.6 ps early at a
+40 ps lead. The input devices are now 2 um, below the cross-coupled device
+that sits next to the latch node.
+
+23 Glitches from a fast grant hand-over
+=======================================
+
+When the earlier event falls first, each MUTEX hands its grant to the later
+one. With a fast hand-over the later event was routed back into the lines after
+Tm had already passed the earlier event's fall, so the lines switched again,
+which cost 1.1 pJ a conversion at tt (about 0.45 pJ in the first circuit). The
+latch's restoring devices are now weak (0.2 um at l = 0.3 um), so the hand-over
+takes 0.9 ns (ff_cold) to 2 ns (ss_hot), by which time the later event of an
+in-range interval has fallen too.
+
+24 Slow path after the latch
+============================
+
+The first MUTEX took 556 ps to resolve a 1 ps separation at ss_cold and 92 ps
+more to settle the select. Moving the cross-coupled device next to the latch
+node (tau 68 ps against 97 ps at ss_cold) and tapering the buffers for the
+rising grant into the 20 fF select load bring this to 509 ps and 62 ps.
+
+25 Time points doubled by the co-simulated logic
+================================================
+
+ngspice cuts its truncation-error factor trtol from 7 to 1 in a deck with
+XSPICE devices, so the runs that carry the co-simulated logic took twice the
+time points of those that do not, and the two kinds of run were held to
+different accuracies. The decks set xtrtol to 7. At that setting the residue
+at M1's inputs jumps by up to 1.2 ps between runs 0.02 to 0.1 ps apart in dt,
+against about 0.05 ps at trtol 1, so the 0.01 ps points of M1 and M0 see the
+latch within about 1 ps of balance rather than 0.01 ps. trtol 1 would double
+the cost of the metastable bench and was not taken.
+
+26 Operating point in every run
+===============================
+
+The runs set noopiter, so that the operating point went straight to gmin
+stepping, because a plain Newton start had run the kit's models into NaN. That
+took about 720 iterations in every run, a third of a run stopped at a
+decision. Each bench now solves the idle operating point once with noopiter
+and gives it to its later runs as node sets, from which Newton converges. The
+waveforms of a converter run agree within 0.3 uV with the earlier start.
+
+27 Sweep tolerance and length
+=============================
+
+To save CPU, the sweep was run at a reltol of 3e-4. Its own LSB and zero came
+from search runs at the same setting, yet at ss_hot the mid-code points at
+-27.5, +17.5 and +25.5 LSB came out one code off, where every point was exact
+at 1e-4. The long transient and the short search runs take different time
+steps, and at 3e-4 that was enough to move a code near the ends of the range
+by one, since 0.5 LSB there is 2% of the interval. With node sets at
+3e-4 a search run also stopped on a time step too small. The sweep runs at
+1e-4. Its 24 cycles at tt then took 19.5 minutes in one transient, against a
+20-minute limit for a bench, so they run as two transients of 12 cycles side
+by side, each point beyond the range followed by its next conversion in the
+same transient. The energy bench keeps 3e-4, at which it reads 3.244 pJ against
+3.237 pJ at 1e-4.

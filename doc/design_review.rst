@@ -38,9 +38,11 @@ finding on the pending list (signoff/pending) until it lands.
        dt = +1.5 LSB, so codes 1 and 2 mod 4 vanish.
      - The raw Gray bits q1[5:0] are registered on the completion delayed by
        sg13g2_dlygate4sd3_1 and decoded after the register.
-     - Sweep bench with points in every code class mod 4 on both sides
-       (function_typ, function); energy bench, whose logic is in kit
-       transistors and whose codes are checked.
+     - Logic bench, whose grants change in the circuit's order and which
+       fails a capture edge closer to the last grant change than the capture
+       flop's setup time in the kit's Liberty at each corner; sweep bench,
+       which holds codes one LSB apart to a step of exactly one (project row
+       function_adjacent); energy bench, whose logic is in kit transistors.
    * - R3
      - medium
      - With dt = t(S) - t(R) the LSB reads negative and the lsb row fails.
@@ -86,7 +88,8 @@ finding on the pending list (signoff/pending) until it lands.
      - The CPU count put CI at 31 to 53 minutes.
      - One worker for each command, root finding instead of bisection, a
        16-cycle sweep, faults aimed at short or typical-only rows.
-     - CI run time recorded in the README.
+     - The first circuit's CI took 86 minutes on 8 cores (about 480
+       CPU-minutes), so this fix fell short. It is replaced by R12.
    * - R10
      - low
      - The offset bench divides by each sample's own LSB.
@@ -130,4 +133,67 @@ pending list with the rule that the part must follow.
      - The Tm chains and cell paths get their own mismatch allowance, from
        a fixed-seed run of one cell's path difference, and the model reports
        DNL with it.
-     - Not built yet (model); pending.
+     - The cell mismatch bench measures the sigma (finding R11). Its use in
+       the model is not built yet; pending.
+
+3 Findings on revision 2
+========================
+
+The revised plan, with the LSB as half a unit pair, was reviewed again by
+working cases by hand against the first circuit's netlists and notes. The
+table below lists the four findings and where each is covered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 25 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R11
+     - high
+     - t(0) is decided by M5 ahead of every Tm, while t(+1) carries
+       Tm_a - Tm_b of all five cells. A Tm of about eleven pair delays has
+       a sigma of 2 to 4 ps, so the width of code 0 has a sigma of 0.3 to
+       0.6 LSB, and a three-sigma part has a missing code.
+     - Tm devices sized for matching within the energy budget; the sigma of
+       one cell's path difference measured over 30 fixed seeds and held by
+       the project's stretch row cell_path_sigma (0.10 LSB); the dnl row
+       judged on the nominal extracted model; the one- and three-sigma DNL
+       given in the datasheet.
+     - Cell mismatch bench (30 samples at tt). The model and the datasheet
+       are not built yet; pending.
+   * - R12
+     - high
+     - Priced from a measured 30 to 40 s a conversion, the benches of the
+       plan cost at least 270 CPU-minutes, 135 minutes on a 2-core machine
+       against the 120 that CI has.
+     - Search runs stopped once the deciding latch has resolved, and
+       transitions estimated from the residue at the deciding latch's
+       inputs; the last runs of each search carry the logic and confirm the
+       codes; the idle operating point solved once a bench; 24 sweep cycles
+       at tt and 8 at the other corners; faults aimed at short benches.
+     - The CPU table of the README, from the CI run.
+   * - R13
+     - medium
+     - Tm at 1.3 times the latch resolution alone leaves the select landing
+       within 50 ps of an edge for separations of 0.56 to 1.57 ps at
+       ss_cold, the metastable bench's 1 ps points among them.
+     - Tm is 1.3 times resolution at 1 ps plus select settling at ss_cold
+       (767 ps against 509 ps and 62 ps), and follows the latch over
+       corners.
+     - Metastable bench at every corner.
+   * - R14
+     - medium
+     - Cell-input pairs with stronger restoring devices in their first
+       inverter switch at about 0.53 V against 0.46 V for a line's first
+       pair, so each line gains 3.8 ps over its bypass and code 0 loses
+       0.36 LSB.
+     - The cell-input pair keeps the unit pair's first inverter and takes
+       its fast fall from its second stage only.
+     - Converter bench (transition errors), metastable bench (decision
+       placement of M1 and M0). The model's carries at -1 and +1 are
+       pending.
+

@@ -31,8 +31,19 @@ $(LOGIC_BUILD)/mtb_logic_tb.vvp: $(LOGIC_RTL) $(LOGIC_SIM) logic/sim/mtb_logic_t
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s mtb_logic_tb -o $@ $^
 
-logic-bench: $(LOGIC_BUILD)/mtb_logic_tb.vvp
-	$(VVP) -n $<
+# Completion delay and capture setup of each standard-cell library, from the
+# cells that synthesis put on each net. ss_cold shares the slow library.
+CAPTURE_CORNERS := tt ss_hot ff_cold
+
+$(LOGIC_BUILD)/capture_%.args: $(LOGIC_BUILD)/mtb_logic_cells.v mtb/capture.py mtb/liberty.py mtb/netlist.py
+	$(PYTHON) -m mtb.capture $* $< > $@.tmp
+	mv $@.tmp $@
+
+logic-bench: $(LOGIC_BUILD)/mtb_logic_tb.vvp $(CAPTURE_CORNERS:%=$(LOGIC_BUILD)/capture_%.args)
+	@for corner in $(CAPTURE_CORNERS); do \
+	    echo "library of $$corner"; \
+	    $(VVP) -n $< $$(cat $(LOGIC_BUILD)/capture_$$corner.args) || exit 1; \
+	done
 
 #-------------------------------------------------------------------------------
 # Synthesis to kit cells
@@ -58,6 +69,8 @@ $(LOGIC_BUILD)/mtb_logic.json: $(LOGIC_RTL)
 	    tee -o $(LOGIC_BUILD)/mtb_logic.stat stat -liberty $(STDCELL_LIB); \
 	    write_verilog -noattr $(LOGIC_BUILD)/mtb_logic_cells.v; \
 	    write_json $@"
+
+$(LOGIC_BUILD)/mtb_logic_cells.v: $(LOGIC_BUILD)/mtb_logic.json ;
 
 $(LOGIC_BUILD)/mtb_logic_cells.spice: $(LOGIC_BUILD)/mtb_logic.json logic/netlist_spice.py
 	$(PYTHON) logic/netlist_spice.py $< $(STDCELL_SPI) $@

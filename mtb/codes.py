@@ -82,37 +82,25 @@ def ideal_code(dt, lsb):
     return int(code) if code.ndim == 0 else code
 
 
-def metastable_ideal_code(dt, decision, transition):
-    if dt == decision:
-        raise ValueError(f"dt {dt} lies on the decision point, whose ideal code is undefined")
-    return transition if dt > decision else transition - 1
+def metastable_ideal_code(dt, ideal_transition, transition):
+    """The code on the side of the ideal transition where dt lies."""
+    if dt == ideal_transition:
+        raise ValueError(f"dt {dt} lies on the ideal transition, whose side is undefined")
+    return transition if dt > ideal_transition else transition - 1
 
 
 # ------------------------------------------------------------------------------
-# fitting and errors
+# errors
 # ------------------------------------------------------------------------------
 
-def fit_lsb(dt, codes):
-    dt = np.asarray(dt, dtype=float)
+def code_errors(dt, codes, lsb, zero=0.0):
+    """Code minus the ideal code of a converter with the given LSB and zero,
+    both measured apart from the points judged."""
     codes = np.asarray(codes, dtype=int)
+    dt = np.asarray(dt, dtype=float)
     if dt.shape != codes.shape:
         raise ValueError(f"{dt.size} intervals against {codes.size} codes")
-    inside = (codes > CODE_MIN) & (codes < CODE_MAX)
-    if np.count_nonzero(inside) < 2:
-        raise ValueError("fewer than two unsaturated points to fit the LSB")
-    x = dt[inside]
-    y = codes[inside] + 0.5
-    slope = np.dot(x, y) / np.dot(x, x)
-    if not slope > 0:
-        raise ValueError(f"fitted slope {slope:.4g} per unit of dt is not positive (swapped S and R?)")
-    return float(1.0 / slope)
-
-
-def code_errors(dt, codes, lsb=None):
-    codes = np.asarray(codes, dtype=int)
-    if lsb is None:
-        lsb = fit_lsb(dt, codes)
-    return codes - ideal_code(dt, lsb)
+    return codes - ideal_code(dt - zero, lsb)
 
 
 def worst(values):

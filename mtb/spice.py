@@ -78,6 +78,37 @@ def small_reversal(limit):
 
 
 # ------------------------------------------------------------------------------
+# operating point
+# ------------------------------------------------------------------------------
+
+OP_LINE = re.compile(rf"^\s*(\S+)\s*=\s*({NUMBER})\s*$")
+
+
+def operating_point(path):
+    """Node voltages from ngspice's 'print all' of an operating point. Branch
+    currents and the models' internal nodes (names with #) are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path}: no operating point written")
+    voltages = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        match = OP_LINE.match(line)
+        if not match:
+            raise SimulationError(f"{path}, line {number}: unreadable operating point line {line.strip()!r}")
+        name, value = match.group(1), float(match.group(2))
+        if not math.isfinite(value):
+            raise SimulationError(f"{path}, line {number}: {name} is {value}")
+        if "#" in name or name.endswith("branch"):
+            continue
+        voltages[name] = value
+    if not voltages:
+        raise SimulationError(f"{path}: no node voltages")
+    return voltages
+
+
+# ------------------------------------------------------------------------------
 # figures
 # ------------------------------------------------------------------------------
 

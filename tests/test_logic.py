@@ -16,6 +16,15 @@ sys.path.insert(0, str(LOGIC))
 
 import netlist_spice  # noqa: E402
 
+from mtb import capture  # noqa: E402
+
+LOGIC_CELLS = ROOT / "build" / "logic" / "mtb_logic_cells.v"
+
+
+def typical_timing():
+    assert LOGIC_CELLS.is_file(), "build/logic/mtb_logic_cells.v is missing: run make logic-netlist"
+    return capture.capture_timing(capture.liberty_path("tt"), LOGIC_CELLS)
+
 #-------------------------------------------------------------------------------
 # Icarus testbench
 #-------------------------------------------------------------------------------
@@ -29,12 +38,19 @@ def test_testbench_reports_no_failures(tmp_path):
     sources = [LOGIC / "mtb_logic.sv", LOGIC / "sim" / "sg13g2_dlygate4sd3_1.v", LOGIC / "sim" / "mtb_logic_tb.sv"]
     subprocess.run([iverilog, "-g2012", "-s", "mtb_logic_tb", "-o", str(image), *map(str, sources)],
                    check=True, capture_output=True, text=True, timeout=60)
-    result = subprocess.run([vvp, "-n", str(image)], check=True, capture_output=True, text=True, timeout=60)
+    timing = typical_timing()
+    plusargs = [f"+completion_delay_ns={timing.delay_ns:.4f}", f"+capture_setup_ns={timing.setup_ns:.4f}"]
+    result = subprocess.run([vvp, "-n", str(image), *plusargs], check=True, capture_output=True, text=True,
+                            timeout=60)
 
     figures = dict(re.findall(r"^(\w+) = (\d+)$", result.stdout, re.MULTILINE))
     assert figures.get("failures") == "0", result.stdout
     assert figures.get("reset_unknowns") == "0", result.stdout
-    assert figures.get("conversions") == "13", result.stdout
+    assert figures.get("conversions") == "15", result.stdout
+
+    # a run without the timing plusargs must stop
+    bare = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, timeout=60)
+    assert bare.returncode != 0 and "failures = 0" not in bare.stdout
 
 
 #-------------------------------------------------------------------------------
@@ -85,8 +101,10 @@ def test_cosimulation_codes(tmp_path):
     assert model.is_file(), "build/logic/mtb_logic.vvp is missing: run make cosim"
     assert shutil.which("ngspice"), "ngspice is not on PATH"
 
-    deck = (LOGIC / "sim" / "cosim_check.sp").read_text().replace("$ROOT", str(ROOT))
+    delay = f"{typical_timing().delay_ns:.4f}"
+    deck = (LOGIC / "sim" / "cosim_check.sp").read_text().replace("$DELAY", delay)
     (tmp_path / "cosim_check.sp").write_text(deck)
+    (tmp_path / "logic.vvp").symlink_to(model)
     result = subprocess.run(["ngspice", "-b", "cosim_check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     readouts = re.findall(r"time = (\S+) code = (-?\d+) valid = (\d)", result.stdout)
     assert [(int(code), int(valid)) for _, code, valid in readouts] == [

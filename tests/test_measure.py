@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from mtb.codes import (code_errors, fit_lsb, gray_to_code, ideal_code, ideal_gray, interval,
+from mtb.codes import (code_errors, gray_to_code, ideal_code, ideal_gray, interval,
                        metastable_ideal_code, twos_complement, worst)
 from mtb.wave import WaveformError, crossings, read_wave, value_at, word_at
 
@@ -90,7 +90,7 @@ def test_interval_is_r_minus_s():
 
 
 # ------------------------------------------------------------------------------
-# ideal codes, LSB fit and code errors
+# ideal codes and code errors
 # ------------------------------------------------------------------------------
 
 def test_ideal_code_clamps():
@@ -99,19 +99,6 @@ def test_ideal_code_clamps():
     assert list(ideal_code(dt, lsb)) == [-32, -32, -1, -1, 0, 0, 31, 31]
     assert ideal_code(math.inf, lsb) == 31
     assert ideal_code(-math.inf, lsb) == -32
-
-
-def test_fit_lsb_known_slope():
-    dt = np.linspace(-900, 900, 721)
-    codes = ideal_code(dt, 25.0)
-    assert fit_lsb(dt, codes) == pytest.approx(25.0, abs=0.1)
-    assert fit_lsb(dt, ideal_code(dt, 12.5)) == pytest.approx(12.5, abs=0.1)
-
-
-def test_fit_lsb_swapped_edges_fail():
-    dt = np.linspace(-700, 700, 101)
-    with pytest.raises(ValueError, match="not positive"):
-        fit_lsb(-dt, ideal_code(dt, 25.0))
 
 
 def test_code_errors():
@@ -125,10 +112,22 @@ def test_code_errors():
     assert worst(errors) == -2
 
 
+def test_code_errors_take_the_zero():
+    dt = np.array([-20.0, 5.0, 30.0, 60.0])
+    codes = ideal_code(dt - 7.5, 25.0)
+    assert list(code_errors(dt, codes, 25.0, zero=7.5)) == [0, 0, 0, 0]
+    assert list(code_errors(dt, codes, 25.0)) == [-1, -1, -1, 0]
+    with pytest.raises(ValueError):
+        code_errors(dt, codes[:2], 25.0)
+    with pytest.raises(ValueError):
+        code_errors(dt, codes, -25.0)
+
+
 def test_metastable_ideal_code():
     assert metastable_ideal_code(0.01, 0.0, 0) == 0
     assert metastable_ideal_code(-0.01, 0.0, 0) == -1
     assert metastable_ideal_code(52.0, 52.5, 2) == 1
+    assert metastable_ideal_code(53.0, 52.5, 2) == 2
     with pytest.raises(ValueError):
         metastable_ideal_code(52.5, 52.5, 2)
 
@@ -157,7 +156,7 @@ def test_worst_rejects_nan_and_empty():
 
 
 # ------------------------------------------------------------------------------
-# waveform helpers
+# waveform measures
 # ------------------------------------------------------------------------------
 
 RAMP = """time v(a)

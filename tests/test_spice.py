@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from mtb.spice import (SignoffError, SimulationError, check_log, parse_figures, print_figure,
-                       run_deck, signoff_deck, signoff_environment, small_reversal)
+from mtb.spice import (SignoffError, SimulationError, check_log, operating_point, parse_figures,
+                       print_figure, run_deck, signoff_deck, signoff_environment, small_reversal)
 from mtb.wave import crossings, read_wave
 
 SIGNOFF = {
@@ -149,3 +149,28 @@ def test_small_reversal_rule():
         check_log(f"{short}\n", "log")
     with pytest.raises(SimulationError, match="timestep too small"):
         check_log("Error: timestep too small\n", "log", small_reversal(20e-12))
+
+
+# ------------------------------------------------------------------------------
+# operating point
+# ------------------------------------------------------------------------------
+def test_operating_point_keeps_node_voltages(tmp_path):
+    path = tmp_path / "idle.txt"
+    path.write_text("n.xcore.xm.xn1.nsg13_lv_nmos#gp = 5.7e-07\n"
+                    "q1_0 = 8.96841e-08\n"
+                    "xcore.xe5.xm.n1 = 1.2000000000e+00\n"
+                    "vdd_ip#branch = -1.5e-08\n")
+    assert operating_point(path) == {"q1_0": 8.96841e-08, "xcore.xe5.xm.n1": 1.2}
+
+
+def test_operating_point_fails_on_garbled_or_missing_file(tmp_path):
+    with pytest.raises(SimulationError):
+        operating_point(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("q1_0 = 0.0\nxcore.ca5 = nan\n")
+    with pytest.raises(SimulationError):
+        operating_point(garbled)
+    truncated = tmp_path / "truncated.txt"
+    truncated.write_text("q1_0 = 0.0\nxcore.ca5 =\n")
+    with pytest.raises(SimulationError):
+        operating_point(truncated)

@@ -5,7 +5,9 @@ mtb_logic co-simulation check
 * Conversions start every 25 ns from 5 ns, with 25 ps per LSB:
 * +20.5, -5.5, +8.5 and -16.5 LSB, expected codes +20, -6, +8 and -17.
 * Every relaxation drops the grants and hands them to the loser, which
-* raises q1[0] | q2_0 again with complemented grants.
+* raises q1[0] | q2_0 again with complemented grants. The model is linked
+* into the run folder as logic.vvp, because ngspice lowers the case of
+* sim_args, and $DELAY is the completion delay in ns.
 
 .param vdd = 1.2
 
@@ -75,7 +77,7 @@ abridge_out [d_valid d_code_5 d_code_4 d_code_3 d_code_2 d_code_1 d_code_0]
 
 .model mtb_logic_in  adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p
 .model mtb_logic     d_cosim simulation="ivlng" delay=1p
-+                    sim_args=["$ROOT/build/logic/mtb_logic.vvp"]
++                    sim_args=["./logic.vvp" "+completion_delay_ns=$DELAY"]
 .model mtb_logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1p t_fall=1p
 
 *-------------------------------------------------------------------------------

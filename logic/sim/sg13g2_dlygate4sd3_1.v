@@ -1,17 +1,24 @@
 //------------------------------------------------------------------------------
-// sg13g2_dlygate4sd3_1.v    delay cell with its typical delay
+// sg13g2_dlygate4sd3_1.v    delay cell with its delay from a plusarg
 //------------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
-// 0.386 ns is cell_rise at 0.0966 ns input slew and 0.001 pF in sg13g2_stdcell_typ_1p20V_25C.lib.
+// The kit's own model has no delay. The delay (ns) comes from the corner's
+// Liberty through +completion_delay_ns, and a run without it stops.
 module sg13g2_dlygate4sd3_1 (
     output reg X,
     input      A
 );
 
-    localparam real DELAY = 0.386;
+    real delay;
+
+    initial begin
+        if (!$value$plusargs("completion_delay_ns=%f", delay) || delay <= 0.0)
+            $fatal(1, "sg13g2_dlygate4sd3_1: no +completion_delay_ns");
+        $display("completion delay %0.4f ns", delay);
+    end
 
     always @(A)
-        X <= #(DELAY) A;
+        X <= #(delay) A;
 
 endmodule

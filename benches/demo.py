@@ -1,0 +1,48 @@
+# ------------------------------------------------------------------------------
+# demo.py    a handful of conversions at tt, printed as they finish
+# ------------------------------------------------------------------------------
+
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from pathlib import Path
+
+from mtb import codes, spice
+
+from .common import Bench, Conversion, Searches, main
+
+# in LSB, and one interval past the range in seconds
+POINTS = [("lsb", 3.5), ("lsb", -7.5), ("lsb", 20.5), ("lsb", -0.5), ("lsb", -27.5), ("s", 1e-9)]
+PROCESSES = 2
+
+
+def netlist_views(bench):
+    """The views that signoff assembled for this run, from its netlist folder."""
+    folder = Path(bench.folder).parents[2] / "netlists"
+    views = sorted({path.name.split(".")[-2] for path in folder.glob("*.spice")})
+    return ", ".join(views) or "unknown"
+
+
+def main_bench():
+    bench = Bench("demo")
+    print(f"corner {bench.signoff.corner}, netlist: {netlist_views(bench)} transistors, "
+          "logic: mtb_logic in Icarus co-simulation (d_cosim)", flush=True)
+
+    # zero and LSB from one run that stops at cell 4
+    searches = Searches(bench)
+    searches.estimate_all([0])
+    zero, lsb = searches.estimate[0], searches.lsb
+    print(f"zero {zero * 1e12:+.2f} ps and LSB {lsb * 1e12:.2f} ps, estimated from one run", flush=True)
+
+    dts = [zero + value * lsb if unit == "lsb" else value for unit, value in POINTS]
+    print(f"{'dt (ps)':>10} {'code':>5} {'ideal':>6}", flush=True)
+    with ThreadPoolExecutor(PROCESSES) as pool:
+        pending = {pool.submit(Conversion, bench, dt): dt for dt in dts}
+        for done in as_completed(pending):
+            dt = pending[done]
+            code = done.result().code()
+            ideal = codes.ideal_code(dt - zero, lsb)
+            print(f"{dt * 1e12:10.2f} {code:5d} {ideal:6d}", flush=True)
+    spice.print_figure("conversions", len(dts))
+
+
+if __name__ == "__main__":
+    main(main_bench)

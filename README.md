@@ -5,132 +5,143 @@ converter (SA-TDC) for the phase detector of a 2.4 GHz all-digital PLL, on IHP
 SG13G2 at 1.2 V. Once per 40 MHz reference cycle it measures the interval
 dt = t(R) - t(S) between the rising edges of the reference event R and the
 signal event S, and gives a two's complement code from -32 to +31, ideally
-floor(dt/LSB). It is the feedforward SA-TDC with a single set of delay lines:
-cell E5 decides which event came first and sends it through the 16 LSB line,
-cells E4 to E1 do the same with the 8, 4, 2 and 1 LSB lines, and cell E0 only
-decides. The lines are built of asymmetric inverter pairs, whose wide NMOS and
-wide PMOS carry the rising edge in about one LSB. The MUTEX grants form a Gray
-code that the capture logic registers once per conversion and decodes.
+floor(dt/LSB), with an LSB of about 20 ps.
+
+It is the feedforward SA-TDC with a single set of delay lines. Cell E5 decides
+which event came first and sends the earlier one through the 16 LSB line, cells
+E4 to E1 do the same with the 8, 4, 2 and 1 LSB lines, and cell E0 only
+decides. The lines are built of asymmetric inverter pairs: a wide NMOS drives
+the rising edge in the first inverter and a wide PMOS, through a poly resistor,
+in the second. One unit pair is two LSB. The 1 LSB line is a slow pair of three
+LSB against a unit pair on the bypass. The MUTEX grants form a Gray code, which
+the capture logic registers once per conversion and decodes.
+
+One cell Ei (i = 5..1) is drawn below, then the chain of cells.
 
 ```
- S -> inbuf -> a5 +--------------- cell Ei (i = 5..1) ---------------+ a(i-1)         +-- E0 ---+
-                  | pair -> MUTEX Mi -> q1[i]                        |------...-------| pair x 2 |
- R -> inbuf -> b5 | pair -> Tm ---+-> mux: line = q1 ? a : b -> line of 2^(i-1) LSB -> b(i-1) MUTEX M0 |
-                  |        Tm ---+-> mux: pass = q1 ? b : a ----------------------> a(i-1) +---------+
-                  +--------------------------------------------------+
- q1[5:0], q2[0], S, R -> sg13g2_buf_1 -> capture on delayed completion -> decode -> code[5:0], valid
+        +---> Tm ---- ta ---+   line = g1 ? ta : tb
+        |                   +-> mux ------------------> line of 2^(i-1) LSB
+ ca_i --+--> MUTEX Mi -- g1 +-- sel                    (the earlier event)
+        |           |-- g2 --> dummy select load
+ cb_i --+--------------------+-> mux ------------------> bypass
+        |                   |   pass = g1 ? tb : ta
+        +---> Tm ---- tb ---+
+                    g1, g2 --> sg13g2_buf_1 --> q1[i], q2[i]
+
+ S --> inbuf --> pair_in --> ca5 --+                      +--> pair_in --> cb4
+                                   | E5 --> 16 LSB line --+
+ R --> inbuf --> pair_in --> cb5 --+   --> bypass --------+--> pair_in --> ca4
+                                                                   |
+         E4 (8 LSB), E3 (4 LSB), E2 (2 LSB), E1 (slow pair against unit pair)
+                                                                   |
+                                       pair_in --> ca0, cb0 --> MUTEX M0
+ q1[5:0], q2[0], S, R --> mtb_logic: capture on the delayed completion,
+                          Gray decode --> code[5:0], valid
 ```
 
-## 1 Results
+## 1 Pins
 
-The table below gives the figures measured so far, all from the CI run of
-`signoff run signoff/muntimebalance.toml` on the schematic (sg13_lv transistors
-with estimated wire loads). None comes from an extracted layout or from the
-model yet, and the rows that are not met stand on the pending list.
+The IP's pins are listed below. The analog core (mtb_core) and the logic
+(mtb_logic) meet at the grants q1[5:0] and q2[0] and the input taps.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Status |
-|---|---|---|---|---|---|---|---|
-| lsb | 14 to 32 ps | 26.5 | 41.8 | 41.9 | 17.7 | converter | pending at ss |
-| terr_typ | +-0.5 LSB at tt | 0.00 | | | | converter | met |
-| terr | +-0.8 LSB | 0.00 | 0.02 | 0.05 | 0.00 | converter | met |
-| offset_sigma | 0.4 LSB | 0.11 (30 samples) | | | | offset | met |
-| metastability | +-1 LSB | +-1 | +-1 | 0 | +1 | metastable | met |
-| energy | 4 pJ | 3.54 | | | | energy | met |
-| function_typ | +-1 LSB | 0 | | | | sweep | met |
-| function | +-1 LSB | 0 | 55 | 35 | 0 | sweep | pending at ss |
-| logic_bench, logic_reset | 0 | 0, 0 | | | | logic (Icarus) | met |
-| model_agreement, inl, dnl | | | | | | model | pending, no model yet |
-| flow_setup, flow_hold, flow_violations | | | | | | flow | pending, no flow yet |
-| conversion time, not a row | | 5.58 ns | 8.85 ns | 7.59 ns | 3.68 ns | converter | |
+| Pin | Direction | Function |
+|---|---|---|
+| s | input | Signal event S, rising edge, 40 MHz, 50% duty |
+| r | input | Reference event R, rising edge, 40 MHz, 50% duty |
+| rst_n | input | Asynchronous reset of the capture logic, active low |
+| code[5:0] | output | Two's complement code, floor(dt/LSB), held until the next conversion |
+| valid | output | High once the first conversion after reset is captured |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | supply | Ground |
 
-Transitions are located to 0.05 LSB, so the transition errors are known to
-that resolution. The worst value of each corner is given, with its sign where
-it matters.
+## 2 Results
 
-The converter's codes at tt track dt in both signs. The plot is drawn by
-`make plot` from the sweep bench at tt in the same CI run (schematic):
+RESULTS_HERE
 
-![codes at tt](doc/codes_tt.png)
-
-## 2 Use
+## 3 Use
 
 Two commands do all the set-up on a fresh machine from the project's root:
 
 | Command | Does |
 |---|---|
-| `make demo` | builds the Python environment and the co-simulated logic, runs the converter at tt through 16 conversions and prints dt, code and ideal code of each |
-| `make test` | builds everything, runs the pytest tests and `signoff run signoff/muntimebalance.toml`, whole; `.ci/run` calls it |
+| `make demo` | builds the Python environment, the co-simulated logic and the layout, converts six intervals at tt and prints dt, code and ideal code of each as it finishes |
+| `make test` | builds everything, runs the pytest tests and `signoff run` on both configurations in `signoff/`, whole; `.ci/run` calls it |
+| `make crossings` | runs each block's shortest bench at the crossing corners, outside the sign-off, and writes `doc/crossings.rst` |
 
 The project needs these tools on PATH: ngspice 45 (with its XSPICE code
-models and ivlng), Icarus Verilog 13, Yosys with read_slang, GNU make, Python 3
-with its venv module, and the IHP SG13G2 PDK under `$PDK_ROOT`. numpy, scipy,
-matplotlib and pytest are installed from PyPI into `.venv` by the Makefile.
+models and ivlng), Icarus Verilog 13, Yosys with read_slang, Magic, Netgen,
+KLayout, GNU make, Python 3 with its venv module, and the IHP SG13G2 PDK under
+`$PDK_ROOT`. numpy, scipy, matplotlib and pytest are installed from PyPI into
+`.venv` by the Makefile.
 
 Sign-off uses `signoff`, the machine's sign-off command. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item stands on the pending list, `signoff/pending`, which CI prints.
+`signoff/mtb_dline.toml` signs off the drawn array (DRC, LVS and the line's
+row) and `signoff/muntimebalance.toml` the converter.
 
-## 3 Blocks
+## 4 Blocks
 
 Each block is one hand-written SPICE subcircuit in `circuits/`.
 
 | Block | Ports | Function |
 |---|---|---|
 | mtb_inbuf | in out vdd vss | Edge buffer between the outside driver and cell E5 |
-| mtb_pair | in out vdd vss | Asymmetric inverter pair, one LSB |
-| mtb_mutex | a b q1 q2 vdd vss | NAND RS latch with four-transistor filter; q1 rises when a rose first |
+| mtb_pair | in out vdd vss | Unit pair, two LSB, asymmetric, with its resistor share |
+| mtb_pair_slow | in out vdd vss | Unit pair with added gate load, three LSB, on E1's line path |
+| mtb_pair_in | in out vdd vss | Cell-input pair: the unit pair's first inverter, fast fall |
+| mtb_mutex | a b q1 q2 vdd vss | NAND latch with four-transistor filter; q1 rises when a rose first |
 | mtb_tm | in out vdd vss | Matching delay Tm, slow rising and fast falling edge |
 | mtb_mux | a b sel line pass vdd vss | line = sel ? a : b, pass = sel ? b : a, with its select inverter |
-| mtb_dline | line and cell-input pair ports, vdd vss | The unit array of 31 line pairs and 12 cell-input pairs |
+| mtb_dline | array ports, vdd vss | The unit array: 15 line pairs, the slow pair, E1's pass pair, 12 cell-input pairs; drawn by `layout/mtb_dline.tcl` |
+| mtb_cell | ca cb line pass q1 q2 vdd vss | One cell: MUTEX, two Tm chains, multiplexer and its dummy, kit buffers to the logic |
 | mtb_core | s r q1_5..q1_0 q2_5..q2_0 s_tap r_tap vdd vss | The converter, with wire-load estimates between blocks |
 | mtb_logic | q1[5:0] q2_0 s r rst_n, code[5:0] valid | Capture and decode, SystemVerilog on sg13g2_stdcell |
 
-mtb_core buffers every grant and both input events with sg13g2_buf_1 on the
-way to the logic (s_tap, r_tap). The logic's completion is q1[0] or q2[0]
-delayed by sg13g2_dlygate4sd3_1.
+The drawn array is shown below (doc/mtb_dline.png, from `make layout-picture`).
+Units sit in rows of one orientation, each line in a contiguous run, with dummy
+units at the row ends and a dummy row above and below.
 
-## 4 Benches
+![mtb_dline layout](doc/mtb_dline.png)
+
+## 5 Benches
 
 Each bench is a Python command in `benches/` that writes plain ngspice decks
-around `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `circuits/mtb_core.spice`, one
-folder for each run, one thread for each ngspice run. S and R come from PWL
-sources through sg13g2_buf_1 drivers. Transitions and decision points are found
-with scipy's brentq on the deciding latch's differential voltage, read 60 ps
-after its later input, and limited by a count of runs. The measurement code is
-the package `mtb/`, with its tests in `tests/`.
+around `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `circuits/mtb_cell.spice` and
+`circuits/mtb_core.spice`, one folder for each run and one thread for each
+ngspice run, or a plain deck (`benches/dline.sp`). S and R come from PWL
+sources through sg13g2_buf_1 drivers. A transition is first estimated from the
+edge-time difference at its deciding MUTEX's inputs, in a run stopped once that
+MUTEX has decided, then located to 0.05 LSB between two runs that decide either
+way, which run to completion through the logic and confirm the codes either
+side. Searches are limited by a count of runs. The measurement code is the
+package `mtb/`, with its tests in `tests/`.
 
-| Bench | Corners | Figures |
-|---|---|---|
-| converter | all | lsb_ps, terr_lsb at -16, -8, 0, 8, 16 LSB, conversion_ns |
-| sweep | all | code_error_lsb of 16 conversions at 40 MHz in one transient, both signs, three beyond the range on each side (to +-5 ns) |
-| metastable | all | code_error_lsb at 0.01, 0.1 and 1 ps either side of the decisions of M5, M1 and M0 |
-| offset | tt, 30 mismatch samples | offset_lsb |
-| energy | tt | energy_pj over 8 conversions, logic in kit transistors, codes checked |
-| logic | none | failures, reset_unknowns of the Icarus testbench |
+The table below lists the benches, their rows, and the wrong converter that
+each figure is there to catch.
 
-## 5 Simulation cost
+| Bench | Corners | Figures | Rows | Catches |
+|---|---|---|---|---|
+| converter | all | lsb_ps; terr_lsb at 0, +-8, +-16 LSB; conversion_ns | lsb, terr_typ, terr | a gain error (lsb), a line off its weight (terr), S and R exchanged (negative LSB, the bench fails) |
+| sweep | all | code_error_lsb of 24 conversions at tt and 8 elsewhere, in cycles at 40 MHz; code_step_lsb of points one LSB apart | function_typ, function, function_adjacent | a stuck bit or lost codes (steps of 0 or 3), swapped multiplexer outputs (errors of 3 LSB), slow relaxation (wrong codes after +-5 ns) |
+| metastable | all | code_error_lsb from 0.01 to 1 ps either side of the decisions of M5, M1 (+2) and M0 (+1); decision_error_lsb of M1 and M0 | metastability, decision_placement | a select landing between two edges (codes off by more than one), +1 or +2 transitions 0.5 LSB or more from ideal |
+| offset | tt, 30 samples | offset_lsb in the sample's LSB | offset_sigma | mismatched input paths; a decode that loses the sign (codes either side of the zero, first three samples) |
+| cellmismatch | tt, 30 samples | path_lsb of one cell | cell_path_sigma (project stretch row) | Tm and multiplexer mismatch in the +-1 transitions |
+| energy | tt | energy_pj over 4 conversions, logic in kit transistors, codes checked | energy | extra switching (glitches, crowbar current in relaxation) |
+| logic | none | failures, reset_unknowns of the Icarus testbench, once for each standard-cell library | logic_bench, logic_reset | a capture edge too close to the last grant change, a flop left out of reset |
+| dline | tt, ss_cold, ff_cold | lsb_ps of the 16 LSB line over its bypass, extracted array alone | line16_lsb (array configuration) | a unit pair drawn or sized wrong |
 
-The table below compares measured CPU times with the estimates of the
-architecture document (section 7). Each ngspice run takes one core, and the
-times come from the run folders of the CI run of signoff/muntimebalance.toml,
-at tt unless named.
+Transitions at 0, +-8 and +-16 LSB are located to 0.05 LSB, so the transition
+errors are known to that resolution. A bench's ideal never comes from the
+points that it judges: the sweep and the metastable bench take their LSB and
+zero from their own runs at the +-16 and 0 transitions.
 
-| Run | Estimate | Measured |
-|---|---|---|
-| One conversion of mtb_core (8.3 ns from the first edge, completion plus 1.5 ns, 5 ps step, reltol 1e-4) | 15 s | 30 to 40 s |
-| One 25 ns cycle of the sweep, conversion and relaxation with the logic (50 ps step, reltol 3e-4) | 30 s | 50 to 55 s |
-| converter bench, one corner | about 4 min | 20 to 23 min, 47 to 51 runs |
-| sweep bench, one corner | 8 min | 13 to 15 min |
-| metastable bench, one corner | 7 min | 45 to 48 min, 62 to 76 runs |
-| offset bench, 30 samples | 9 min | 93 min, 3.1 min a sample |
-| energy bench | | 9 min |
-| Whole CI run (.ci/run) on 8 cores, fault included | 30 min aimed at | 86 min (5155 s) |
+## 6 Simulation cost
 
-The converter's runs are long because Tm came out near 760 ps instead of
-220 ps, so a conversion lasts 5.6 ns at tt, and because each transition is
-confirmed by two full conversions.
+COST_HERE
 
-## 6 Documents
+## 7 Documents
 
 - `doc/design_review.rst`: the review findings and where each is covered.
 - `doc/design_notes.rst`: design failures met, with cause and fix.
+- `doc/crossings.rst`: the crossing corners, written by `make crossings`.
