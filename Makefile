@@ -72,6 +72,6 @@ crossings: all
 	@mkdir -p $(BUILD)/crossings
 	-signoff sim crossings/dline.toml dline --corner ss_cold,$(CROSSINGS) -j 3 \
 	    --out $(BUILD)/crossings/dline > $(BUILD)/crossings/dline.txt 2>&1
-	-signoff sim crossings/converter.toml converter sweep metastable --corner $(CROSSINGS) -j 5 \
+	-signoff sim crossings/converter.toml converter sweep metastable --corner $(CROSSINGS) -j $(shell nproc) \
 	    --out $(BUILD)/crossings/converter > $(BUILD)/crossings/converter.txt 2>&1
 	$(PYTHON) crossings/table.py doc/crossings.rst $(BUILD)/crossings/dline $(BUILD)/crossings/converter

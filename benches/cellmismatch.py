@@ -12,7 +12,7 @@ CELL = ROOT / "circuits" / "mtb_cell.spice"
 
 EDGE   = 40e-12     # ramp of the PWL sources ahead of the kit drivers
 START  = 0.2e-9     # edge on trace a
-LEAD   = 40e-12     # trace a ahead of trace b, about two LSB
+AHEAD  = 40e-12     # trace a ahead of trace b, about two LSB
 STOP   = 3e-9       # Tm and the multiplexer at ss with room to spare
 STEP   = 2e-12      # largest time step
 PAIRS  = 6          # unit pairs of the LSB chain, the first and last left out
@@ -39,7 +39,7 @@ def deck(signoff):
         "",
         "* edges through kit buffers, trace a ahead of trace b",
         source("va", "a_src", START, vdd),
-        source("vb", "b_src", START + LEAD, vdd),
+        source("vb", "b_src", START + AHEAD, vdd),
         source("vc", "chain_src", START, vdd),
         "xdrv_a      a        a_src      vdrv 0  sg13g2_buf_1",
         "xdrv_b      b        b_src      vdrv 0  sg13g2_buf_1",
@@ -101,6 +101,8 @@ def main():
     except (spice.SimulationError, spice.SignoffError, wave.WaveformError, cellpath.PathError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"CPU {spice.cpu_minutes():.2f} minutes, bench and its ngspice runs", flush=True)
 
 
 if __name__ == "__main__":

@@ -65,6 +65,8 @@ def main(function):
             ValueError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"CPU {spice.cpu_minutes():.2f} minutes, bench and its ngspice runs", flush=True)
 
 
 # ------------------------------------------------------------------------------

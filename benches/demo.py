@@ -15,15 +15,21 @@ PROCESSES = 2
 
 
 def netlist_views(bench):
-    """The views that signoff assembled for this run, from its netlist folder."""
+    """The cells that signoff assembled for this run, from its netlist folder:
+    NAME.schematic.spice from a schematic, NAME.spice extracted from a layout."""
     folder = Path(bench.folder).parents[2] / "netlists"
-    views = sorted({path.name.split(".")[-2] for path in folder.glob("*.spice")})
-    return ", ".join(views) or "unknown"
+    names = [path.name for path in folder.glob("*.spice")]
+    if not names:
+        raise spice.SignoffError(f"{folder}: no netlists")
+    extracted = sorted(name[:-len(".spice")] for name in names if not name.endswith(".schematic.spice"))
+    schematic = [name for name in names if name.endswith(".schematic.spice")]
+    return (f"{', '.join(extracted) or 'no cell'} extracted from its layout, "
+            f"{len(schematic)} cells from their schematics")
 
 
 def main_bench():
     bench = Bench("demo")
-    print(f"corner {bench.signoff.corner}, netlist: {netlist_views(bench)} transistors, "
+    print(f"corner {bench.signoff.corner}, netlist: {netlist_views(bench)}; "
           "logic: mtb_logic in Icarus co-simulation (d_cosim)", flush=True)
 
     # zero and LSB from one run that stops at cell 4

@@ -6,6 +6,7 @@
 # reStructuredText file. Status words are signoff's own.
 
 import csv
+import subprocess
 import sys
 from pathlib import Path
 
@@ -23,7 +24,9 @@ temperature ranges allow, outside the sign-off: ff at 1.08 V and 85 C, ff at
 1.32 V and 85 C, ss MOS with bcs resistors and capacitors at 1.08 V and -40 C,
 and ff MOS with wcs resistors and capacitors at 1.32 V and -40 C, with ss_cold
 (a sign-off corner) for the drawn array. This file is written by
-``make crossings`` from {runs}; do not edit it by hand.
+``make crossings`` from {runs}, on commit {commit} of {date}; do not edit
+it by hand. The drawn array is simulated from its extracted netlist, the other
+blocks from their schematics.
 """
 
 
@@ -76,8 +79,16 @@ def status_table(status):
     return lines
 
 
+def commit():
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
+    if done.returncode:
+        raise OSError(f"git describe: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
 def main(out, folders):
-    text = [HEADER.format(runs=", ".join(f"``{folder}``" for folder in folders))]
+    date = subprocess.run(["date", "-u", "+%Y-%m-%d"], capture_output=True, text=True, check=True).stdout.strip()
+    text = [HEADER.format(runs=", ".join(f"``{folder}``" for folder in folders), commit=commit(), date=date)]
     for number, folder in enumerate(folders, 1):
         rows, status, errors = read_run(folder)
         title = f"{number} {Path(folder).name}"

@@ -7,7 +7,8 @@ MunTimeBalance design notes
 ===========================
 
 Each entry is a failure met while the design was brought up, with its cause and
-the fix. Figures are from ngspice runs of the schematic at the corner named.
+the fix. Figures are from ngspice runs at the corner named, of the schematic
+unless the entry names the extracted array.
 
 1 Unit pair cannot reach 21 ps with a 4 LSB inactive edge
 =========================================================
@@ -251,7 +252,7 @@ ss.
 
 With 6 um input devices the MUTEX loaded the trace that won with a
 state-dependent gate capacitance, so that trace reached Tm 1.6 ps early at a
-40 ps lead. The input devices are now 2 um, below the cross-coupled device
+40 ps separation. The input devices are now 2 um, below the cross-coupled device
 that sits next to the latch node.
 
 23 Glitches from a fast grant hand-over
@@ -310,3 +311,49 @@ by one, since 0.5 LSB there is 2% of the interval. With node sets at
 by side, each point beyond the range followed by its next conversion in the
 same transient. The energy bench keeps 3e-4, at which it reads 3.244 pJ against
 3.237 pJ at 1e-4.
+
+28 Load trim not needed
+=======================
+
+The plan holds a two-bit load trim in reserve in case the extracted LSB ends
+within 3% of either limit. In the CI run of commit 7e89673 (extracted array,
+schematic blocks) the converter's LSB reads 30.68 ps at ss_cold and 29.56 ps
+at ss_hot against 32 ps, 4.1% and 7.6% under, and 14.67 ps at ff_cold against
+14 ps, 4.8% over. The array alone reads 14.73 to 30.33 ps over tt, ss_cold and
+ff_cold. Both limits keep more than 3%, so no trim was added, and the
+converter carries no trim port.
+
+29 CI over its budget
+=====================
+
+The first whole CI run of revision 2 (commit 7e89673) took 182 CPU-minutes
+and 37 minutes on 8 cores, against 180 and 30. The planted swap of cell E2's
+multiplexer outputs was aimed at function_typ, so it ran the whole sweep at
+tt again: about 25 CPU-minutes, and 11.7 minutes alone after the rows. It
+was caught there (codes off by 3 LSB at 4 of 7 points). The planted swap now
+sits on cell E5, where the converter bench at tt finds no +16 LSB transition
+and fails terr_typ after 4 CPU-minutes. Each bench now prints its own CPU
+time and that of its ngspice runs, from which the README's cost table is
+taken.
+
+30 No standard-cell library at the crossing corners
+===================================================
+
+The first run of ``make crossings`` gave no converter figure at any crossing:
+the benches take the completion delay and pin loads from the Liberty file of
+the corner, and knew only the four sign-off corners. Each crossing corner
+now takes the library of its MOS process; for ff_hot and ff_hot_lv that is
+the fast library at -40 C, whose shorter delay puts the capture edge earlier,
+the side on which the setup check can fail.
+
+31 Search turned the wrong way at ff_hot
+========================================
+
+In the first run of ``make crossings`` the converter bench at ff_hot found no
++8 LSB transition. A short run at 117.175 ps had decided below it and the
+final run at the same point above it: the two kinds of run decide apart by
+a fraction of a picosecond there. With two runs at one point the search saw
+no change of side, took every run for below, and stepped upwards away from
+the transition until its 10 runs were spent. A final run now outranks a
+short run at the same point, and a test holds that case. Rerun at ff_hot, the
+bench located every transition and read an LSB of 14.65 ps.

@@ -36,6 +36,6 @@ def path_difference(record, vdd, a_in, b_in, line, passed):
     b's input to the pass output, with trace a granted."""
     t_a, t_b = rise(record, a_in, vdd), rise(record, b_in, vdd)
     if not t_a < t_b:
-        raise PathError(f"{record.path}: {a_in} must lead {b_in} "
+        raise PathError(f"{record.path}: {a_in} must rise before {b_in} "
                         f"({t_a * 1e12:.2f} ps against {t_b * 1e12:.2f} ps)")
     return (rise(record, line, vdd) - t_a) - (rise(record, passed, vdd) - t_b)

@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -169,3 +170,12 @@ def signoff_deck(title, signoff, body, includes=()):
     if not body.rstrip().lower().endswith(".end"):
         lines.append(".end")
     return "\n".join(lines) + "\n"
+
+
+def cpu_minutes():
+    """CPU time of this process and of the runs that it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60

@@ -128,8 +128,13 @@ def locate(run, estimate, half, max_runs, first_step=None, limit=None, seeds=(),
     def ends():
         """The narrowest pair of neighbouring runs that goes from below to
         above. Numerical noise can make decisions flip more than once, and
-        any such flip brackets a transition of the simulated converter."""
-        ordered = sorted(trials, key=lambda t: t.dt)
+        any such flip brackets a transition of the simulated converter. A
+        final run outranks a short run at the same point, since the two
+        kinds of run can decide apart by a fraction of a picosecond."""
+        finals = [t.dt for t in trials if t.final]
+        kept = [t for t in trials
+                if t.final or not any(abs(dt - t.dt) <= 1e-3 * half for dt in finals)]
+        ordered = sorted(kept, key=lambda t: t.dt)
         flips = [(low, high) for low, high in zip(ordered, ordered[1:])
                  if not low.above and high.above and low.dt < high.dt]
         if flips:

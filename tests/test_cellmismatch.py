@@ -60,7 +60,7 @@ def test_faster_line_gives_negative_path(tmp_path):
 
 def test_exchanged_traces_fail(tmp_path):
     record = read_wave(write_edges(tmp_path / "wave.txt", KNOWN))
-    with pytest.raises(PathError, match="must lead"):
+    with pytest.raises(PathError, match="must rise before"):
         path_difference(record, VDD, "b", "a", "pass", "line")
 
 

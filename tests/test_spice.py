@@ -2,12 +2,15 @@
 # test_spice.py    ngspice runs, logs, figures and signoff decks
 # ------------------------------------------------------------------------------
 
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from mtb.spice import (SignoffError, SimulationError, check_log, operating_point, parse_figures,
-                       print_figure, run_deck, signoff_deck, signoff_environment, small_reversal)
+from mtb.spice import (SignoffError, SimulationError, check_log, cpu_minutes, operating_point,
+                       parse_figures, print_figure, run_deck, signoff_deck, signoff_environment,
+                       small_reversal)
 from mtb.wave import crossings, read_wave
 
 SIGNOFF = {
@@ -174,3 +177,9 @@ def test_operating_point_fails_on_garbled_or_missing_file(tmp_path):
     truncated.write_text("q1_0 = 0.0\nxcore.ca5 =\n")
     with pytest.raises(SimulationError):
         operating_point(truncated)
+
+
+def test_cpu_minutes_counts_waited_runs():
+    before = cpu_minutes()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    assert cpu_minutes() > before

@@ -270,3 +270,15 @@ def test_sign_without_codes_needs_the_sides_in_order():
     with pytest.raises(SearchError, match="side"):
         confirm_sign(found)
 
+
+
+def test_final_run_outranks_a_short_run_at_the_same_point():
+    # Short runs see the transition at 117.5 ps, final runs at 116.9 ps, as
+    # at ff_hot where the two kinds of run differ by about 0.5 ps. The final
+    # run above at 117.175 ps must turn the search down, not up.
+    def run(dt, final):
+        above = dt > (116.9e-12 if final else 117.5e-12)
+        return Trial(dt, above, final, (8 if above else 7) if final else None)
+    located = locate(run, 116.44e-12, 0.3675e-12, 10, first_step=0.735e-12)
+    assert located.below.dt < 116.9e-12 < located.above.dt
+    assert located.below.final and located.above.final

@@ -56,7 +56,42 @@ The IP's pins are listed below. The analog core (mtb_core) and the logic
 
 ## 2 Results
 
-RESULTS_HERE
+The figures below are from the CI run of commit 7e89673 on 2026-12-21
+(`make test` on a clean clone). Every converter bench simulates the drawn
+array from its extracted netlist (capacitance only) with the other blocks
+from their schematics; signoff labels such rows "met on the schematic"
+because not every block is drawn yet. The cell mismatch bench simulates one
+schematic cell. No figure comes from a model yet.
+
+| Row | Limit | Figure, worst first | Corners | Netlist |
+|---|---|---|---|---|
+| lsb | 14 to 32 ps | 14.67 ps ff_cold; 20.30 tt, 29.56 ss_hot, 30.68 ss_cold | all | extracted array |
+| terr_typ | +-0.5 LSB | +0.069 LSB | tt | extracted array |
+| terr | +-0.8 LSB | +0.109 LSB at ss_hot; -0.097 to +0.109 over all | all | extracted array |
+| offset_sigma | 0.4 LSB | 0.159 LSB, 30 samples | tt | extracted array |
+| metastability | +-1 LSB | code errors of -1 to +1 from 0.01 to 1 ps either side of M5, M1, M0 | all | extracted array |
+| energy | 4 pJ | 3.244 pJ | tt | extracted array, logic in kit transistors |
+| function_typ | +-1 LSB | -1 to +1 over 24 conversions | tt | extracted array |
+| function | +-1 LSB | 0 at ss_hot, ss_cold and ff_cold over 8 conversions each | all | extracted array |
+| logic_bench, logic_reset | 0 | 0 mismatches, 0 unknowns, with each corner's library | none | Icarus |
+| function_adjacent (project) | 1 | 1 | all | extracted array |
+| decision_placement (project) | +-0.5 LSB | -0.223 LSB at ss_cold (M1) | all | extracted array |
+| cell_path_sigma (project, stretch) | 0.10 LSB | 0.343 LSB, 30 samples, missed | tt | schematic cell |
+| line16_lsb (array) | 14 to 32 ps | 14.73 ps ff_cold; 20.26 tt, 30.33 ss_cold | tt, ss_cold, ff_cold | extracted array alone |
+| inl, dnl, model_agreement | | not measured: the model is not built yet | | |
+| flow_setup, flow_hold, flow_violations | | not measured: the flow of the logic is not built yet | | |
+
+The converter bench also gives the conversion time, first input edge to
+completion, against the plan's budget of 5 ns at tt and 8 ns at ss: 3.75 ns
+at tt, 6.01 ns at ss_hot, 6.24 ns at ss_cold and 2.44 ns at ff_cold. The
+sweep's conversions after the +-5 ns points come out exact at every corner,
+so relaxation ends within the cycle. The drawn array passes DRC with no
+violation, LVS (135 devices and 26 ports) and its row, in 1706 um2.
+The crossing corners are in `doc/crossings.rst`.
+
+Rows not met and parts not built are listed in `signoff/pending`, which CI
+prints. `signoff run signoff/muntimebalance.toml` ends SIGNOFF OPEN, because
+the model and the flow are still to come.
 
 ## 3 Use
 
@@ -112,9 +147,11 @@ around `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, `circuits/mtb_cell.spice` and
 ngspice run, or a plain deck (`benches/dline.sp`). S and R come from PWL
 sources through sg13g2_buf_1 drivers. A transition is first estimated from the
 edge-time difference at its deciding MUTEX's inputs, in a run stopped once that
-MUTEX has decided, then located to 0.05 LSB between two runs that decide either
-way, which run to completion through the logic and confirm the codes either
-side. Searches are limited by a count of runs. The measurement code is the
+MUTEX's grant has risen past vdd/2, then located to 0.05 LSB between two runs
+that decide either way, which run to completion through the logic and confirm
+the codes either side. A decision is read from the grant, not from the latch
+at a fixed time: the MUTEX takes 509 ps to resolve a 1 ps separation at
+ss_cold (block run, schematic). Searches are limited by a count of runs. The measurement code is the
 package `mtb/`, with its tests in `tests/`.
 
 The table below lists the benches, their rows, and the wrong converter that
@@ -122,8 +159,8 @@ each figure is there to catch.
 
 | Bench | Corners | Figures | Rows | Catches |
 |---|---|---|---|---|
-| converter | all | lsb_ps; terr_lsb at 0, +-8, +-16 LSB; conversion_ns | lsb, terr_typ, terr | a gain error (lsb), a line off its weight (terr), S and R exchanged (negative LSB, the bench fails) |
-| sweep | all | code_error_lsb of 24 conversions at tt and 8 elsewhere, in cycles at 40 MHz; code_step_lsb of points one LSB apart | function_typ, function, function_adjacent | a stuck bit or lost codes (steps of 0 or 3), swapped multiplexer outputs (errors of 3 LSB), slow relaxation (wrong codes after +-5 ns) |
+| converter | all | lsb_ps; terr_lsb at 0, +-8, +-16 LSB; conversion_ns | lsb, terr_typ, terr | a gain error (lsb), a line off its weight (terr), S and R exchanged (negative LSB, the bench fails), cell E5's multiplexer outputs swapped (no +16 LSB transition, the bench fails; the planted circuit fault) |
+| sweep | all | code_error_lsb of 24 conversions at tt and 8 elsewhere, in cycles at 40 MHz; code_step_lsb of points one LSB apart | function_typ, function, function_adjacent | a stuck bit or lost codes (steps of 0 or 3), cell E2's multiplexer outputs swapped (codes off by 3 LSB in the CI run of 7e89673, when the planted fault sat there), slow relaxation (wrong codes after +-5 ns) |
 | metastable | all | code_error_lsb from 0.01 to 1 ps either side of the decisions of M5, M1 (+2) and M0 (+1); decision_error_lsb of M1 and M0 | metastability, decision_placement | a select landing between two edges (codes off by more than one), +1 or +2 transitions 0.5 LSB or more from ideal |
 | offset | tt, 30 samples | offset_lsb in the sample's LSB | offset_sigma | mismatched input paths; a decode that loses the sign (codes either side of the zero, first three samples) |
 | cellmismatch | tt, 30 samples | path_lsb of one cell | cell_path_sigma (project stretch row) | Tm and multiplexer mismatch in the +-1 transitions |
