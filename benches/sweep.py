@@ -13,10 +13,10 @@ from .common import CYCLE_STEP, PERIOD, START, Bench, Searches, code_at, main
 # Each in-range point is (code, fraction of an LSB above its transition).
 # The cycle after each point beyond the range must still convert.
 TYPICAL = [
-    [(11, 0.5), (12, 0.5), ("ns", 5), (-1, 0.1), (0, 0.9), ("ns", -5), (1, 0.1), (-2, 0.9),
-     ("ns", 3), (-8, 0.5), (-7, 0.5), (1, 0.9)],
-    [(-2, 0.1), ("ns", -3), (-3, 0.9), ("ns", 1), (2, 0.1), ("ns", -1), (29, 0.5), (30, 0.5),
-     (-30, 0.5), (-29, 0.5), (23, 0.5), (-20, 0.5)],
+    [(11, 0.5), (12, 0.5), ("ns", 5), (-1, 0.1), (0, 0.9), (1, 0.9)],
+    [("ns", -5), (1, 0.1), (-2, 0.9), ("ns", 3), (-8, 0.5), (-7, 0.5)],
+    [(-2, 0.1), ("ns", -3), (-3, 0.9), ("ns", 1), (2, 0.1), (23, 0.5)],
+    [("ns", -1), (29, 0.5), (30, 0.5), (-30, 0.5), (-29, 0.5), (-20, 0.5)],
 ]
 CORNER = [[("ns", 5), (-27, 0.5), ("ns", -5), (25, 0.5), (5, 0.5), (6, 0.5), (-12, 0.5), (17, 0.5)]]
 
@@ -69,8 +69,8 @@ def main_bench():
     if not lsb > 0:
         raise ValueError(f"LSB {lsb:.4g} is not positive")
 
-    # At tt the cycles run as two transients side by side, so that the
-    # bench stays well inside its time limit. Each transient starts idle,
+    # At tt the cycles run as four transients side by side, so that the
+    # bench, and the planted fault that runs it again, stay short. Each transient starts idle,
     # and every point beyond the range is followed by its next conversion in
     # the same transient.
     runs = TYPICAL if bench.signoff.corner == "tt" else CORNER

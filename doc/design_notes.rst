@@ -307,10 +307,10 @@ steps, and at 3e-4 that was enough to move a code near the ends of the range
 by one, since 0.5 LSB there is 2% of the interval. With node sets at
 3e-4 a search run also stopped on a time step too small. The sweep runs at
 1e-4. Its 24 cycles at tt then took 19.5 minutes in one transient, against a
-20-minute limit for a bench, so they run as two transients of 12 cycles side
-by side, each point beyond the range followed by its next conversion in the
-same transient. The energy bench keeps 3e-4, at which it reads 3.244 pJ against
-3.237 pJ at 1e-4.
+20-minute limit for a bench, so they run as transients side by side (four of
+6 cycles since entry 29), each point beyond the range followed by its next
+conversion in the same transient. The energy bench keeps 3e-4, at which it
+reads 3.244 pJ against 3.237 pJ at 1e-4.
 
 28 Load trim not needed
 =======================
@@ -328,13 +328,17 @@ converter carries no trim port.
 
 The first whole CI run of revision 2 (commit 7e89673) took 182 CPU-minutes
 and 37 minutes on 8 cores, against 180 and 30. The planted swap of cell E2's
-multiplexer outputs was aimed at function_typ, so it ran the whole sweep at
-tt again: about 25 CPU-minutes, and 11.7 minutes alone after the rows. It
-was caught there (codes off by 3 LSB at 4 of 7 points). The planted swap now
-sits on cell E5, where the converter bench at tt finds no +16 LSB transition
-and fails terr_typ after 4 CPU-minutes. Each bench now prints its own CPU
-time and that of its ngspice runs, from which the README's cost table is
-taken.
+multiplexer outputs, aimed at function_typ, ran the whole sweep at tt again:
+about 25 CPU-minutes, and 11.7 minutes alone after the rows, in two
+transients of 12 cycles. It was caught there (codes off by 3 LSB at 4 of 7
+points). Moved to cell E5, the swap stopped the converter bench at tt within
+4 CPU-minutes (no +16 LSB transition), but the sign-off counts a fault as
+caught only when a row item that passed fails with a figure, and a bench
+that stops on an error gives none: CI run of commit 8a107f3. The swap is
+back on cell E2, and the sweep at tt runs as four transients of 6 cycles
+side by side, which halves the time that the fault adds to CI. Each bench
+now prints its own CPU time and that of its ngspice runs, from which the
+README's cost table is taken.
 
 30 No standard-cell library at the crossing corners
 ===================================================

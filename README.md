@@ -159,8 +159,8 @@ each figure is there to catch.
 
 | Bench | Corners | Figures | Rows | Catches |
 |---|---|---|---|---|
-| converter | all | lsb_ps; terr_lsb at 0, +-8, +-16 LSB; conversion_ns | lsb, terr_typ, terr | a gain error (lsb), a line off its weight (terr), S and R exchanged (negative LSB, the bench fails), cell E5's multiplexer outputs swapped (no +16 LSB transition, the bench fails; the planted circuit fault) |
-| sweep | all | code_error_lsb of 24 conversions at tt and 8 elsewhere, in cycles at 40 MHz; code_step_lsb of points one LSB apart | function_typ, function, function_adjacent | a stuck bit or lost codes (steps of 0 or 3), cell E2's multiplexer outputs swapped (codes off by 3 LSB in the CI run of 7e89673, when the planted fault sat there), slow relaxation (wrong codes after +-5 ns) |
+| converter | all | lsb_ps; terr_lsb at 0, +-8, +-16 LSB; conversion_ns | lsb, terr_typ, terr | a gain error (lsb), a line off its weight (terr), S and R exchanged (negative LSB, the bench fails) |
+| sweep | all | code_error_lsb of 24 conversions at tt and 8 elsewhere, in cycles at 40 MHz; code_step_lsb of points one LSB apart | function_typ, function, function_adjacent | a stuck bit or lost codes (steps of 0 or 3), cell E2's multiplexer outputs swapped (codes off by 3 LSB; the planted circuit fault), slow relaxation (wrong codes after +-5 ns) |
 | metastable | all | code_error_lsb from 0.01 to 1 ps either side of the decisions of M5, M1 (+2) and M0 (+1); decision_error_lsb of M1 and M0 | metastability, decision_placement | a select landing between two edges (codes off by more than one), +1 or +2 transitions 0.5 LSB or more from ideal |
 | offset | tt, 30 samples | offset_lsb in the sample's LSB | offset_sigma | mismatched input paths; a decode that loses the sign (codes either side of the zero, first three samples) |
 | cellmismatch | tt, 30 samples | path_lsb of one cell | cell_path_sigma (project stretch row) | Tm and multiplexer mismatch in the +-1 transitions |
