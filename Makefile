@@ -70,6 +70,7 @@ CROSSINGS := ff_hot_lv,ff_hot,ss_res_bcs,ff_res_wcs
 
 crossings: all
 	@mkdir -p $(BUILD)/crossings
+	echo "$$(git describe --always --dirty) $$(date -u +%Y-%m-%d)" > $(BUILD)/crossings/commit
 	-signoff sim crossings/dline.toml dline --corner ss_cold,$(CROSSINGS) -j 3 \
 	    --out $(BUILD)/crossings/dline > $(BUILD)/crossings/dline.txt 2>&1
 	-signoff sim crossings/converter.toml converter sweep metastable --corner $(CROSSINGS) -j $(shell nproc) \

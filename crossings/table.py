@@ -6,7 +6,6 @@
 # reStructuredText file. Status words are signoff's own.
 
 import csv
-import subprocess
 import sys
 from pathlib import Path
 
@@ -23,10 +22,11 @@ Each block's shortest bench was run once at the crossings that the supply and
 temperature ranges allow, outside the sign-off: ff at 1.08 V and 85 C, ff at
 1.32 V and 85 C, ss MOS with bcs resistors and capacitors at 1.08 V and -40 C,
 and ff MOS with wcs resistors and capacitors at 1.32 V and -40 C, with ss_cold
-(a sign-off corner) for the drawn array. This file is written by
-``make crossings`` from {runs}, on commit {commit} of {date}; do not edit
-it by hand. The drawn array is simulated from its extracted netlist, the other
-blocks from their schematics.
+(a sign-off corner) for the drawn array. The drawn array is simulated from its
+extracted netlist, the other blocks from their schematics.
+
+This file is written by ``make crossings``; do not edit it by hand. The run
+was made on commit {commit} on {date}, in {runs}.
 """
 
 
@@ -79,16 +79,20 @@ def status_table(status):
     return lines
 
 
-def commit():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True)
-    if done.returncode:
-        raise OSError(f"git describe: {done.stderr.strip()}")
-    return done.stdout.strip()
+def run_commit(folder):
+    """The commit that make crossings recorded before its runs."""
+    path = Path(folder).parent / "commit"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: missing, run make crossings first")
+    text = path.read_text().split()
+    if len(text) != 2:
+        raise ValueError(f"{path}: expected a commit and a date")
+    return text
 
 
 def main(out, folders):
-    date = subprocess.run(["date", "-u", "+%Y-%m-%d"], capture_output=True, text=True, check=True).stdout.strip()
-    text = [HEADER.format(runs=", ".join(f"``{folder}``" for folder in folders), commit=commit(), date=date)]
+    commit, date = run_commit(folders[0])
+    text = [HEADER.format(runs=" and ".join(f"``{folder}``" for folder in folders), commit=commit, date=date)]
     for number, folder in enumerate(folders, 1):
         rows, status, errors = read_run(folder)
         title = f"{number} {Path(folder).name}"
