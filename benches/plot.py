@@ -23,7 +23,7 @@ def main():
     # points past +-5 ns would squeeze the staircase, so only the range is drawn
     shown = np.abs(dt - zero) < 40 * lsb
     plot.plot_codes(dt[shown], found[shown], lsb, sys.argv[2], zero_ps=zero,
-                    title=f"sweep bench, tt, schematic ({np.count_nonzero(~shown)} saturation points not drawn)")
+                    title=f"sweep, tt, extracted array ({np.count_nonzero(~shown)} points past the range not drawn)")
 
 
 if __name__ == "__main__":

@@ -70,9 +70,9 @@ def main_bench():
         raise ValueError(f"LSB {lsb:.4g} is not positive")
 
     # At tt the cycles run as four transients side by side, so that the
-    # bench, and the planted fault that runs it again, stay short. Each transient starts idle,
-    # and every point beyond the range is followed by its next conversion in
-    # the same transient.
+    # bench, and the planted fault that runs it again, stay short. Each
+    # transient starts idle, and every point beyond the range is followed by
+    # its next conversion in the same transient.
     runs = TYPICAL if bench.signoff.corner == "tt" else CORNER
     logic = bench.pin_loads() + "\n" + bench.cosim_logic()
     with ThreadPoolExecutor(len(runs)) as pool:

@@ -56,8 +56,9 @@ The IP's pins are listed below. The analog core (mtb_core) and the logic
 
 ## 2 Results
 
-The figures below are from the CI run of commit 7e89673 on 2026-12-21
-(`make test` on a clean clone). Every converter bench simulates the drawn
+The figures below are from the CI run of commit 8a52df5 on 2026-12-21
+(`make test` on a clean clone); the run of commit 7e89673, before the sweep
+at tt was split into four transients, printed the same figure for every row. Every converter bench simulates the drawn
 array from its extracted netlist (capacitance only) with the other blocks
 from their schematics; signoff labels such rows "met on the schematic"
 because not every block is drawn yet. The cell mismatch bench simulates one
@@ -71,7 +72,7 @@ schematic cell. No figure comes from a model yet.
 | offset_sigma | 0.4 LSB | 0.159 LSB, 30 samples | tt | extracted array |
 | metastability | +-1 LSB | code errors of -1 to +1 from 0.01 to 1 ps either side of M5, M1, M0 | all | extracted array |
 | energy | 4 pJ | 3.244 pJ | tt | extracted array, logic in kit transistors |
-| function_typ | +-1 LSB | -1 to +1 over 24 conversions | tt | extracted array |
+| function_typ | +-1 LSB | -1 to +1 over 24 conversions, 4 of them off by one | tt | extracted array |
 | function | +-1 LSB | 0 at ss_hot, ss_cold and ff_cold over 8 conversions each | all | extracted array |
 | logic_bench, logic_reset | 0 | 0 mismatches, 0 unknowns, with each corner's library | none | Icarus |
 | function_adjacent (project) | 1 | 1 | all | extracted array |
@@ -83,11 +84,23 @@ schematic cell. No figure comes from a model yet.
 
 The converter bench also gives the conversion time, first input edge to
 completion, against the plan's budget of 5 ns at tt and 8 ns at ss: 3.75 ns
-at tt, 6.01 ns at ss_hot, 6.24 ns at ss_cold and 2.44 ns at ff_cold. The
-sweep's conversions after the +-5 ns points come out exact at every corner,
-so relaxation ends within the cycle. The drawn array passes DRC with no
+at tt, 6.01 ns at ss_hot, 6.24 ns at ss_cold and 2.44 ns at ff_cold. At
+ss_hot, ss_cold and ff_cold the conversions after the +-5 ns points, at
+mid-code, come out exact, so relaxation ends within the cycle. At tt the
+conversion after +5 ns is the point 0.1 LSB above the -1 transition, one of
+the four codes off by one below; the point 0.1 LSB above the -2 transition,
+converted first from idle, is off in the same way. The drawn array passes DRC with no
 violation, LVS (135 devices and 26 ports) and its row, in 1706 um2.
-The crossing corners are in `doc/crossings.rst`.
+The crossing corners are in `doc/crossings.rst`, where every row is met.
+
+The 24 conversions of the sweep at tt are drawn below against the ideal
+staircase of the bench's own LSB and zero (doc/codes_tt.png, `make plot`
+from the same CI run). The four codes off by one are the points 0.1 LSB
+outside the transitions at -2, -1, +1 and +2, on the side of zero: in those
+cycles these four transitions lay more than 0.1 LSB nearer zero than ideal.
+The DNL that this implies is for the model to give.
+
+![Codes at tt](doc/codes_tt.png)
 
 Rows not met and parts not built are listed in `signoff/pending`, which CI
 prints. `signoff run signoff/muntimebalance.toml` ends SIGNOFF OPEN, because
@@ -175,7 +188,29 @@ zero from their own runs at the +-16 and 0 transitions.
 
 ## 6 Simulation cost
 
-COST_HERE
+The costs below are from the same CI run, on 8 cores: 167.8 CPU-minutes
+(user and system time of `.ci/run`, from `/usr/bin/time`) and 28.0 minutes
+from start to end, against 180 CPU-minutes and 30 minutes. Each bench
+command prints the CPU time of its Python process and its ngspice runs,
+summed here over the corners and samples; no command took more than
+18.8 CPU-minutes. On a machine with 2 cores the same work would take about
+85 minutes by this count; no run was made on 2 cores.
+
+| Bench | Commands | CPU-minutes | Longest command |
+|---|---|---|---|
+| converter | 4 corners | 31.9 | 8.2 (ss_cold) |
+| sweep | 4 corners, 4 transients at tt | 39.3 | 18.8 (tt) |
+| metastable | 4 corners | 46.0 | 13.4 (ss_cold) |
+| offset | 30 samples at tt | 24.1 | 1.5 |
+| cellmismatch | 30 samples at tt | 3.2 | 0.1 |
+| energy | tt | 5.0 | 5.0 |
+| logic | Icarus, 3 libraries | under 0.1 | |
+| planted circuit fault | sweep at tt, patched copy | 15.4 | 15.4 |
+| the rest | Python set-up, logic and layout build, pytest, the array's DRC, LVS, extraction, row and layout fault | 2.9 | |
+| Total | | 167.8 | |
+
+`make crossings` (outside CI) ran 12 converter commands and 5 array runs;
+its commands took 6.6 to 14.5 CPU-minutes each, 106 CPU-minutes in all.
 
 ## 7 Documents
 
