@@ -194,7 +194,10 @@ from start to end, against 180 CPU-minutes and 30 minutes. Each bench
 command prints the CPU time of its Python process and its ngspice runs,
 summed here over the corners and samples; no command took more than
 18.8 CPU-minutes. On a machine with 2 cores the same work would take about
-85 minutes by this count; no run was made on 2 cores.
+85 minutes by this count; no run was made on 2 cores. The CI run of commit
+d0d0705, with the same benches and the same figures, took 113.3 CPU-minutes
+and 18.9 minutes: the CPU time of the same work differed by a factor of 1.5
+between runs on this machine, so the table keeps the slower run.
 
 | Bench | Commands | CPU-minutes | Longest command |
 |---|---|---|---|
