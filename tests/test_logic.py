@@ -52,6 +52,13 @@ def test_testbench_reports_no_failures(tmp_path):
     bare = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, timeout=60)
     assert bare.returncode != 0 and "failures = 0" not in bare.stdout
 
+    # a delay cell far too short puts the capture edge inside the setup
+    # window after the last grant change, and the testbench must say so
+    short = ["+completion_delay_ns=0.02", f"+capture_setup_ns={timing.setup_ns:.4f}"]
+    result = subprocess.run([vvp, "-n", str(image), *short], capture_output=True, text=True, timeout=60)
+    failures = re.findall(r"^failures = (\d+)$", result.stdout, re.MULTILINE)
+    assert failures and int(failures[0]) > 0, result.stdout
+
 
 #-------------------------------------------------------------------------------
 # Netlist generator
