@@ -163,9 +163,10 @@ edge-time difference at its deciding MUTEX's inputs, in a run stopped once that
 MUTEX's grant has risen past vdd/2, then located to 0.05 LSB between two runs
 that decide either way, which run to completion through the logic and confirm
 the codes either side. A decision is read from the grant, not from the latch
-at a fixed time: the MUTEX takes 509 ps to resolve a 1 ps separation at
-ss_cold (block run, schematic). Searches are limited by a count of runs. The measurement code is the
-package `mtb/`, with its tests in `tests/`.
+at a fixed time, since the time that the MUTEX takes to resolve grows as the
+separation at its inputs shrinks and as the corner slows. Searches are
+limited by a count of runs. The measurement code is the package `mtb/`, with
+its tests in `tests/`.
 
 The table below lists the benches, their rows, and the wrong converter that
 each figure is there to catch.
@@ -194,10 +195,11 @@ from start to end, against 180 CPU-minutes and 30 minutes. Each bench
 command prints the CPU time of its Python process and its ngspice runs,
 summed here over the corners and samples; no command took more than
 18.8 CPU-minutes. On a machine with 2 cores the same work would take about
-85 minutes by this count; no run was made on 2 cores. The CI run of commit
-d0d0705, with the same benches and the same figures, took 113.3 CPU-minutes
-and 18.9 minutes: the CPU time of the same work differed by a factor of 1.5
-between runs on this machine, so the table keeps the slower run.
+85 minutes by this count; no run was made on 2 cores. The CI runs of
+commits d0d0705 and dc2c9f2, with the same benches and the same figures, took
+113.3 and 138.0 CPU-minutes, 18.9 and 23.8 minutes: the CPU time of the same
+work differed by a factor of 1.5 between runs on this machine, so the table
+keeps the slowest run.
 
 | Bench | Commands | CPU-minutes | Longest command |
 |---|---|---|---|
