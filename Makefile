@@ -6,7 +6,7 @@ PYTHON  ?= .venv/bin/python
 CONFIG  := signoff/muntimebalance.toml
 SIGNOFF := $(BUILD)/signoff/muntimebalance
 
-.PHONY: all venv demo test pytest signoff plot crossings clean
+.PHONY: all venv demo test pytest signoff plot crossings linearity clean
 
 all: venv cosim logic-netlist
 
@@ -76,3 +76,15 @@ crossings: all
 	-signoff sim crossings/converter.toml converter sweep metastable --corner $(CROSSINGS) -j $(shell nproc) \
 	    --out $(BUILD)/crossings/converter > $(BUILD)/crossings/converter.txt 2>&1
 	$(PYTHON) crossings/table.py doc/crossings.rst $(BUILD)/crossings/dline $(BUILD)/crossings/converter
+
+#-------------------------------------------------------------------------------
+# Linearity in transistors, outside the sign-off
+#-------------------------------------------------------------------------------
+# All 63 transitions at tt and ss_cold against the model, three searches at a
+# time in each corner. The record is written even when transitions are missed.
+linearity: all
+	@mkdir -p $(BUILD)/linearity
+	echo "$$(git describe --always --dirty) $$(date -u +%Y-%m-%d)" > $(BUILD)/linearity/commit
+	-signoff sim benches/linearity.toml linearity --corner tt,ss_cold -j 2 \
+	    --out $(BUILD)/linearity/run > $(BUILD)/linearity/linearity.txt 2>&1
+	$(PYTHON) -m benches.linearity_table doc/linearity.rst doc/linearity.png $(BUILD)/linearity

@@ -1,21 +1,23 @@
 # ------------------------------------------------------------------------------
-# converter.py    LSB and transition errors of the core
+# converter.py    LSB, transition errors and the model's carries
 # ------------------------------------------------------------------------------
 
-from mtb import spice, transitions
+from mtb import model, spice, transitions
 
+from .blocks import parameters
 from .common import Bench, Searches, main
 
-TRANSITIONS = [0, 16, -16, 8, -8]
+TERR = [0, 16, -16, 8, -8]
+ONES = [1, -1]
 
 
 def main_bench():
     bench = Bench("converter")
     searches = Searches(bench)
-    searches.estimate_all(TRANSITIONS)
+    searches.estimate_all(TERR + ONES)
 
-    found = {k: searches.locate(k).point for k in TRANSITIONS}
-    lsb, terr = transitions.lsb_and_terr(found)
+    found = {k: searches.locate(k).point for k in TERR + ONES}
+    lsb, terr = transitions.lsb_and_terr({k: found[k] for k in TERR})
 
     spice.print_figure("lsb_ps", lsb * 1e12)
     for k in sorted(terr):
@@ -23,6 +25,16 @@ def main_bench():
     spice.print_figure("conversion_ns", max(searches.completions) * 1e9)
     print(f"transitions (ps): {', '.join(f'{k:+d} {found[k] * 1e12:.2f}' for k in sorted(found))}; "
           f"{bench.runs} runs", flush=True)
+
+    # the model from this bench's own block runs
+    blocks = parameters(bench.signoff, bench.folder / "blocks", noise=False)
+    path = bench.folder / "parameters.toml"
+    model.write(blocks, path)
+    errors = model.carry_errors(model.read(path), found)
+    for k in model.CARRIES:
+        spice.print_figure("carry_model_error_lsb", errors[k])
+    print("model against transistors (LSB): " + ", ".join(f"{k:+d} {errors[k]:+.3f}" for k in model.CARRIES),
+          flush=True)
 
 
 if __name__ == "__main__":
