@@ -8,10 +8,11 @@ SIGNOFF := $(BUILD)/signoff/muntimebalance
 
 .PHONY: all venv demo test pytest signoff plot crossings clean
 
-all: venv cosim logic-netlist
+all: venv cosim logic-netlist flow
 
 include logic/logic.mk
 include layout/layout.mk
+include flow/flow.mk
 
 #-------------------------------------------------------------------------------
 # Python
