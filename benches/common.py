@@ -2,6 +2,7 @@
 # common.py    decks, runs and searches of the converter benches
 # ------------------------------------------------------------------------------
 
+import re
 import sys
 import threading
 from pathlib import Path
@@ -14,7 +15,7 @@ CORE = ROOT / "circuits" / "mtb_core.spice"
 LOGIC = ROOT / "build" / "logic"
 VVP = LOGIC / "mtb_logic.vvp"
 LOGIC_NETLIST = LOGIC / "mtb_logic_cells.v"
-LOGIC_CELLS = LOGIC / "mtb_logic_cells.spice"
+LOGIC_CELLS = ROOT / "build" / "flow" / "mtb_logic_routed.spice"
 
 EDGE       = 40e-12     # ramp of the PWL sources ahead of the kit drivers
 START      = 0.2e-9     # first edge of a single conversion
@@ -119,13 +120,17 @@ class Bench:
         ])
 
     def cell_logic(self, release=RELEASE):
-        """mtb_logic synthesised into kit cells, on the IP's supply."""
+        """mtb_logic in kit cells as the flow routed it, on the IP's supply."""
         if not LOGIC_CELLS.is_file():
-            raise RuntimeError(f"{LOGIC_CELLS} is missing: run make logic-netlist first")
+            raise RuntimeError(f"{LOGIC_CELLS} is missing: run make flow first")
+        used = set(re.findall(r"^x\S+\s.*\s(\S+)\s*$", LOGIC_CELLS.read_text(), re.MULTILINE))
+        listed = set(re.findall(r"^\.subckt\s+(\S+)", self.signoff.netlist.read_text(), re.MULTILINE | re.IGNORECASE))
+        if used - listed:
+            raise RuntimeError(f"cells of {LOGIC_CELLS.name} missing from the bench's cell list: {' '.join(sorted(used - listed))}")
         ports = " ".join(Q1) + " q2_0 s_tap r_tap rst_n " + " ".join(CODE) + " valid vdd 0"
         return "\n".join([f".include {LOGIC_CELLS}",
                           f"vrst_n  rst_n  0  pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {{vdd}})",
-                          f"xlogic {ports} mtb_logic_cells"])
+                          f"xlogic {ports} mtb_logic_routed"])
 
     def deck(self, s_rises, r_rises, stop, saves, logic="", stages=(), settle=0.0, high=HIGH):
         """A transient of the core. It ends at stop, or once each stage in

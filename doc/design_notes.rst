@@ -361,3 +361,14 @@ no change of side, took every run for below, and stepped upwards away from
 the transition until its 10 runs were spent. A final run now outranks a
 short run at the same point, and a test holds that case. Rerun at ff_hot, the
 bench located every transition and read an LSB of 14.65 ps.
+
+33 Energy bench on a netlist that the flow does not build
+=========================================================
+
+The energy bench simulated the Yosys netlist of the logic, while the routed
+netlist of the OpenROAD flow differs in its functional cells. The flow buffers
+every port (17 sg13g2_buf_1), splits the reset net (one more sg13g2_buf_1),
+builds a clock tree of three sg13g2_buf_2 after the delay cell, and its own
+synthesis decodes with four sg13g2_xnor2_1. The bench now takes the routed
+netlist in kit cells, which ``make flow`` writes, and reads 3.459 pJ at tt
+against 3.244 pJ on the Yosys netlist.

@@ -3,6 +3,7 @@
 # netlist_spice.py    Yosys JSON netlist to a kit-cell subcircuit
 #-------------------------------------------------------------------------------
 import argparse
+import fnmatch
 import json
 import re
 import sys
@@ -60,25 +61,42 @@ def net_names(module, names):
     return names
 
 
-def convert(json_path, cells_path, top, subckt, command):
+def ordered_ports(ports, order):
+    """The module's ports in the given order, which must name each once."""
+    if order is None:
+        return ports
+    if sorted(order) != sorted(ports):
+        raise SystemExit(f"port order {' '.join(order)} does not match the ports {' '.join(ports)}")
+    return {name: ports[name] for name in order}
+
+
+def convert(json_path, cells_path, top, subckt, command, origin="synthesized", order=None, leave_out=()):
     with open(json_path) as handle:
         design = json.load(handle)
     module = design["modules"][top]
     cell_pins = read_cell_pins(cells_path)
 
-    names, port_order = bit_names(module["ports"])
+    names, port_order = bit_names(ordered_ports(module["ports"], order))
     names = net_names(module, names)
 
+    cells = sorted(module["cells"].items())
+    left = [name for name, cell in cells if any(fnmatch.fnmatch(cell["type"], pattern) for pattern in leave_out)]
     lines = [
-        f"* {subckt}: generated from the synthesized {top} by `{command}`.",
+        f"* {subckt}: generated from the {origin} netlist of {top} by `{command}`.",
         "* Do not edit. Regenerate it instead.",
+    ]
+    if leave_out:
+        lines.append(f"* Cells without function are left out: {' '.join(leave_out)} ({len(left)} in this netlist).")
+    lines += [
         "",
         f".subckt {subckt} {' '.join(port_order)} vdd vss",
     ]
 
     # Instances
-    for index, (instance, cell) in enumerate(sorted(module["cells"].items())):
+    for index, (instance, cell) in enumerate(cells):
         kind = cell["type"]
+        if instance in left:
+            continue
         if kind not in cell_pins:
             raise SystemExit(f"{instance}: {kind} is not a kit cell")
         nodes = []
@@ -107,9 +125,13 @@ def main(argv=None):
     parser.add_argument("--top", default="mtb_logic")
     parser.add_argument("--subckt", default="mtb_logic_cells")
     parser.add_argument("--command", default="make logic-netlist")
+    parser.add_argument("--origin", default="synthesized", help="what the netlist is, for the header")
+    parser.add_argument("--ports", nargs="+", help="port order of the subcircuit, by port name")
+    parser.add_argument("--leave-out", nargs="+", default=[], help="cell name patterns to leave out")
     args = parser.parse_args(argv)
 
-    text = convert(args.json, args.cells, args.top, args.subckt, args.command)
+    text = convert(args.json, args.cells, args.top, args.subckt, args.command,
+                   args.origin, args.ports, args.leave_out)
     with open(args.output, "w") as handle:
         handle.write(text)
 

@@ -100,6 +100,24 @@ def test_netlist_rejects_constant(tmp_path):
         netlist_spice.convert(tmp_path / "top.json", tmp_path / "cells.spice", "top", "top_cells", "test")
 
 
+def test_netlist_port_order_and_cells_left_out(tmp_path):
+    design = small_design([5])
+    design["modules"]["top"]["cells"]["ant"] = {"type": "sg13g2_antennanp", "connections": {"A": [2]}}
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "top.json").write_text(json.dumps(design))
+    text = netlist_spice.convert(tmp_path / "top.json", tmp_path / "cells.spice", "top", "top_cells", "test",
+                                 "routed", ["y", "a"], ["sg13g2_antennanp"])
+
+    assert "generated from the routed netlist of top" in text
+    assert "sg13g2_antennanp (1 in this netlist)" in text
+    assert ".subckt top_cells y a_1 a_0 vdd vss" in text
+    assert "xant" not in text and "xflop y a_1 n5 a_0 vdd vss sg13g2_dfrbpq_1" in text
+
+    with pytest.raises(SystemExit):
+        netlist_spice.convert(tmp_path / "top.json", tmp_path / "cells.spice", "top", "top_cells", "test",
+                              "routed", ["a"])
+
+
 #-------------------------------------------------------------------------------
 # Co-simulation in ngspice
 #-------------------------------------------------------------------------------
