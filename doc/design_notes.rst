@@ -362,6 +362,18 @@ the transition until its 10 runs were spent. A final run now outranks a
 short run at the same point, and a test holds that case. Rerun at ff_hot, the
 bench located every transition and read an LSB of 14.65 ps.
 
+32 Grant register clocked ahead of the delay cell went unseen
+=============================================================
+
+The logic testbench held the capture to its setup at the rising edge of
+dut.completion, the delay cell's output, rather than at the edge on which the
+grant register really loads. With that register clocked on completion_raw
+instead, the Icarus run still gave every code right and 0 failures, because
+the zero-delay model loads q1[0] in the same time step as the edge that q1[0]
+itself forms. The testbench now also holds the register to the setup at the
+moment its contents change. With that slip planted, each library's run
+reports 6 failures, one for every conversion in which M0 grants q1.
+
 33 Energy bench on a netlist that the flow does not build
 =========================================================
 

@@ -69,6 +69,15 @@ module mtb_logic_tb;
                      $realtime, $realtime - last_q1_change, setup);
         end
 
+    // The grant register is held to the same setup at the moment that it
+    // loads, which is its real capture edge whatever clocks it.
+    always @(dut.gray)
+        if (released && rst_n === 1'b1 && $realtime - last_q1_change < setup) begin
+            failures++;
+            $display("FAIL grant register loaded at %0.3f ns, %0.3f ns after the last grant change, setup %0.3f ns",
+                     $realtime, $realtime - last_q1_change, setup);
+        end
+
     // Unknowns after reset
     always @(code or valid or dut.armed or dut.arm_toggle or dut.capture_toggle)
         if (released && ((^{code, valid, dut.armed, dut.arm_toggle, dut.capture_toggle}) === 1'bx)) begin
