@@ -63,6 +63,16 @@ clean:
 	rm -rf $(BUILD)
 
 #-------------------------------------------------------------------------------
+# Datasheet table and curves from a CI run
+#-------------------------------------------------------------------------------
+# BUILD is the run's build folder. COMMIT names the run's commit where
+# BUILD/commit does not.
+.PHONY: datasheet
+
+datasheet: venv
+	$(PYTHON) -m benches.datasheet $(BUILD) --doc doc $(if $(COMMIT),--commit $(COMMIT))
+
+#-------------------------------------------------------------------------------
 # Crossings, outside the sign-off
 #-------------------------------------------------------------------------------
 # Each run's output is kept even when a bench fails, and the table records it.
