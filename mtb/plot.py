@@ -62,6 +62,7 @@ def plot_code_corners(sweeps, path, title=None):
     staircase, with the codes that miss the bench's ideal marked."""
     if not sweeps or len(sweeps) > 4:
         raise ValueError(f"{len(sweeps)} sweeps for four panels")
+    reach = max(1000, 34 * max(sweep.lsb_ps for sweep in sweeps.values()))
     figure, grid = plt.subplots(2, 2, figsize=(8, 6), sharey=True)
     for axes, (corner, sweep) in zip(grid.flat, sweeps.items()):
         shown = np.abs(sweep.dt_ps - sweep.zero_ps) < RANGE_LSB * sweep.lsb_ps
@@ -78,8 +79,8 @@ def plot_code_corners(sweeps, path, title=None):
             axes.plot(sweep.dt_ps[shown & missed], sweep.code[shown & missed], "s", markersize=4,
                       color="tab:red", label="missed")
         axes.set_title(f"{corner}: {np.count_nonzero(missed)} of {sweep.code.size} codes missed, "
-                       f"{np.count_nonzero(~shown)} past the range not drawn", fontsize=9)
-        axes.set_xlim(-1000, 1000)
+                       f"{np.count_nonzero(~shown)} past the range not drawn", fontsize=8)
+        axes.set_xlim(-reach, reach)
         axes.set_ylim(-34, 33)
         axes.grid(True, linewidth=0.3)
         axes.legend(loc="upper left", fontsize=7)
@@ -100,10 +101,14 @@ def plot_linearity(models, path, inl_limit, dnl_limit, dnl_stretch=None, title=N
         inl_axes.plot(model.k, model.inl_lsb, ".-", color=colour, linewidth=0.8, markersize=3, label=corner)
         dnl_axes.plot(model.k[:-1], model.dnl_lsb, ".-", color=colour, linewidth=0.8, markersize=3, label=corner)
 
+    # a corner past its limit widens the axis rather than leave the plot
+    largest = {"INL (LSB)": max(np.max(np.abs(model.inl_lsb)) for model in models.values()),
+               "DNL (LSB)": max(np.max(np.abs(model.dnl_lsb)) for model in models.values())}
     for axes, limit, label in ((inl_axes, inl_limit, "INL (LSB)"), (dnl_axes, dnl_limit, "DNL (LSB)")):
         for side in (-limit, limit):
             axes.axhline(side, color="tab:red", linewidth=0.8, linestyle="--")
-        axes.set_ylim(-1.2 * limit, 1.2 * limit)
+        span = max(1.2 * limit, 1.1 * largest[label])
+        axes.set_ylim(-span, span)
         axes.set_ylabel(label)
         axes.grid(True, linewidth=0.3)
     if dnl_stretch is not None:
@@ -137,7 +142,7 @@ def plot_corner_figures(lsb_ps, array_lsb_ps, conversion_ns, lsb_limits, path, t
     for number, limit in enumerate(lsb_limits):
         lsb_axes.axhline(limit, color="tab:red", linewidth=0.8, linestyle="--",
                          label="limits" if number == 0 else None)
-    lsb_axes.set_ylim(0, 1.15 * max(lsb_limits))
+    lsb_axes.set_ylim(0, max(1.15 * max(lsb_limits), 1.1 * max([*lsb_ps.values(), *array_lsb_ps.values()])))
     lsb_axes.set_ylabel("LSB (ps)")
     lsb_axes.legend(loc="lower right", fontsize=7)
 

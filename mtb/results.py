@@ -252,6 +252,9 @@ def table_rows(rows, spec_folders, commit):
     lines, errors = [], []
     for row in rows:
         try:
+            strange = [corner for corner in row.corners if corner not in CORNERS]
+            if strange:
+                raise ResultError(f"row {row.name}: corner {strange[0]} has no column in the table")
             found = corner_values(row, spec_folders[row.configuration])
             corner, _, distance = worst(found, row.minimum, row.maximum)
             cells = [row_label(row), limit_text(row)]
