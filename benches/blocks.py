@@ -24,7 +24,7 @@ SEPARATION = 20e-12     # earlier input of a cell ahead of the later, about one 
 # Offset search: first runs at -WINDOW and +WINDOW, brackets narrowed to
 # RESOLUTION within RUNS runs.
 WINDOW     = 2e-12
-RESOLUTION = 0.5e-12
+RESOLUTION = 1e-12
 RUNS       = 14
 LATCH_STOP = 3e-9
 

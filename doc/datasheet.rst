@@ -405,9 +405,16 @@ within the energy budget brings it to 0.10 LSB. The dnl row is judged on the
 nominal model, as the specification words it, so this term is not in the table
 of section 4.
 
-   **Pending, model figure:** with this sigma the model gives a DNL of
-   [one-sigma figure] LSB at one sigma and [three-sigma figure] LSB at three
-   sigma ([run], model).
+The model gives the DNL that this sigma leaves, in the table below (model with
+the extracted array's parameters at each corner). Each cell's path difference
+is drawn with this sigma and enters a transition with one sign where the cell
+grants trace a and the other where it grants trace b, and the width of a code
+takes every cell of both its transitions. Code 0 and code -1 carry all five
+cells, so their width has a sigma of the square root of 5 times the cell's,
+and a missing code 0 or -1 is not rare: the last column gives the chance that
+code 0 has no width, from the same figures with the width taken as normal.
+
+.. include:: mismatch.rst
 
 The anti-metastability mechanism that removes Tm, which follows this version,
 removes the term.

@@ -384,3 +384,58 @@ builds a clock tree of three sg13g2_buf_2 after the delay cell, and its own
 synthesis decodes with four sg13g2_xnor2_1. The bench now takes the routed
 netlist in kit cells, which ``make flow`` writes, and reads 3.459 pJ at tt
 against 3.244 pJ on the Yosys netlist.
+
+34 Model lines short against the converter at the +-1 transitions
+=================================================================
+
+The first array run of the model drove each line and its bypass from a
+multiplexer fed by kit buffers, both at once. Against a run with five whole
+cells driving the array (two runs of 90 s at tt), its lines came out 0.1 to
+1.0 ps short, the 1 LSB line most, and the model put t(+1) and t(-1) 0.13 and
+0.15 LSB further from zero than the converter bench at tt. The slow pair's
+first inverter differs from the unit pair's in its load, so the edge that
+reaches it matters, and a line that starts at the same time as its bypass
+couples to it. The multiplexers are now fed through Tm chains, and each
+bypass starts after its line by the line's weight, so that both events reach
+the next latch together as at the transitions that it decides. The lines
+then lie within 0.1 ps of the whole-cell run, at about half its cost, and the
+model's +-1 transitions within 0.09 LSB of the converter bench at tt.
+
+35 Time step of the converter bench
+===================================
+
+With the array run at 5 ps the model's carries at ss_hot sat 0.16 to 0.18
+LSB inside the converter bench's at +-16. The bench's largest time step of
+10 ps lengthens the 16 LSB line: seven of its pairs took 413.4 ps in a
+converter run at ss_hot and 409.3 ps in the same deck at 5 ps, and the
+residue at cell 4 moved by 4.6 ps, about 1% of the line. At tt the same change
+went the other way by 0.4%. The error is numerical and follows how edges fall
+on the time points, so running the model at 10 ps did not remove it (0.17 LSB
+at ff_cold then). A 5 ps step costs the converter bench 20 to 40% more CPU.
+The model keeps 5 ps, the converter bench 10 ps, and the model_agreement row
+carries this error. Every transistor LSB of the converter benches may read up
+to 1% off for the same reason, against margins of 4% at both ends.
+
+36 Latch offset search stopped by the planted Tm slip
+=====================================================
+
+The first offset search of the model bench bisected between separations of
+-2 and +2 ps and stopped when a latch granted the same side at both ends.
+With trace b's Tm chain taken from ca (the planted slip), ca carries two Tm
+inputs and cb none, the cell's latch offset grows to 5.5 ps, and the model
+bench ended on an error, which the sign-off does not count as a catch. The
+search now steps outward until each latch has granted both sides, within a
+count of runs, and the planted slip reads a DNL of -4.6 LSB at tt.
+
+37 Planted circuit faults within the CI budget
+==============================================
+
+With the model, its block runs in the converter bench and the model's own
+planted fault, CI rose by about 35 CPU-minutes. The planted swap of cell E2's
+multiplexer outputs, caught by function_typ in every CI run from commit
+8a52df5 to 14215f5 (codes off by 3 LSB), reran the sweep at tt for 12 to 15
+CPU-minutes. It is replaced by a slip that the energy bench catches in under
+6: the MUTEX restore devices drawn ten times too wide, which hand the grant
+over early in relaxation and raise the energy at tt from 3.46 to 4.57 pJ
+(energy bench, patched copy, extracted array). The sweep at tt, which caught
+the swap in those runs, is unchanged.

@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from scipy import stats
 
 from .codes import CODE_MAX, CODE_MIN
 from .transitions import deciding_cell
@@ -223,6 +224,13 @@ def dnl_at_sigma(parameters, cell_sigma, sigmas):
     nominal = linearity(transitions(parameters)).dnl
     spread = width_sigma(parameters, cell_sigma)
     return max(abs(nominal[code]) + sigmas * spread[code] for code in nominal)
+
+
+def missing_chance(parameters, cell_sigma, code):
+    """Chance that a code's width falls below zero, the width taken as
+    normal about its nominal value."""
+    nominal = linearity(transitions(parameters)).dnl[code] + 1
+    return float(stats.norm.cdf(-nominal / width_sigma(parameters, cell_sigma)[code]))
 
 
 def jitter(parameters):

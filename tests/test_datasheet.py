@@ -45,12 +45,23 @@ def test_missing_bench_fails_and_writes_nothing_for_it(build, tmp_path, capsys):
     shutil.rmtree(build / "signoff/muntimebalance/spec/model")
     with pytest.raises(SystemExit) as caught:
         datasheet.main(arguments(build, tmp_path))
-    assert "table, linearity" in str(caught.value.code)
+    assert "table, mismatch, linearity" in str(caught.value.code)
     assert not (tmp_path / "results.rst").exists() and not (tmp_path / "inl_dnl.png").exists()
     assert (tmp_path / "energy_tt.png").exists()
     printed = capsys.readouterr().out
     for name in ("inl", "dnl", "dnl_stretch", "jitter"):
         assert f"row {name})" in printed
+
+
+def test_mismatch_known_answer(build, tmp_path):
+    # ideal lines and samples of +0.3, -0.3 and 0 LSB: sigma 0.3, and code 0
+    # carries all five cells, sqrt(5) * 0.3 = 0.671 LSB
+    datasheet.main(arguments(build, tmp_path, "--only", "mismatch"))
+    text = (tmp_path / "mismatch.rst").read_text()
+    assert "commit 0123abc" in text.splitlines()[0]
+    rows = text.split("   * - tt\n")[1].splitlines()[:5]
+    assert [line.split("- ")[1] for line in rows] == ["0.000", "0.671", "0.67", "2.01", "6.8"]
+    assert "is 0.300 LSB" in text
 
 
 def test_two_energy_runs_with_a_supply_fail(build, tmp_path):

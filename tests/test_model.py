@@ -139,6 +139,13 @@ def test_code_zero_width_carries_every_cell():
     assert model.dnl_at_sigma(model.ideal(LSB), 0.3, 3) == pytest.approx(3 * 0.3 * math.sqrt(5))
 
 
+def test_missing_chance_known_answer():
+    # code 0 of width 1 LSB and sigma sqrt(5) * 0.5 = 1.118 LSB: z = -0.894
+    assert model.missing_chance(model.ideal(LSB), 0.5, 0) == pytest.approx(0.1855, abs=1e-4)
+    # code 16 takes the spread of two cells, code 0 that of five
+    assert model.missing_chance(model.ideal(LSB), 0.5, 16) < model.missing_chance(model.ideal(LSB), 0.5, 0)
+
+
 def test_jitter_known_answer():
     parameters = moved(model.ideal(LSB), pair_jitter=0.1e-12, pair_delay=40e-12, path_delay=4000e-12)
     assert model.jitter(parameters) == pytest.approx(1e-12)

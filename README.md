@@ -115,11 +115,14 @@ Two commands do all the set-up on a fresh machine from the project's root:
 | `make demo` | builds the Python environment, the co-simulated logic and the layout, converts six intervals at tt and prints dt, code and ideal code of each as it finishes |
 | `make test` | builds everything, runs the pytest tests and `signoff run` on both configurations in `signoff/`, whole; `.ci/run` calls it |
 | `make crossings` | runs each block's shortest bench at the crossing corners, outside the sign-off, and writes `doc/crossings.rst` |
+| `make linearity` | locates all 63 transitions in transistors at tt and ss_cold against the model, outside the sign-off, and writes `doc/linearity.rst` and `doc/linearity.png` |
+| `make datasheet BUILD=...` | writes the datasheet's results table, mismatch table and curves from the output folder of a CI run |
 
 The project needs these tools on PATH: ngspice 45 (with its XSPICE code
 models and ivlng), Icarus Verilog 13, Yosys with read_slang, Magic, Netgen,
-KLayout, GNU make, Python 3 with its venv module, and the IHP SG13G2 PDK under
-`$PDK_ROOT`. numpy, scipy, matplotlib and pytest are installed from PyPI into
+KLayout, OpenROAD and OpenSTA (`openroad`, `sta`), GNU make, Python 3 with its
+venv module, the OpenROAD flow scripts under `$FLOW_HOME` (default
+`/opt/orfs/flow`), and the IHP SG13G2 PDK under `$PDK_ROOT`. numpy, scipy, matplotlib and pytest are installed from PyPI into
 `.venv` by the Makefile.
 
 Sign-off uses `signoff`, the machine's sign-off command. Its last line is the
@@ -168,18 +171,40 @@ separation at its inputs shrinks and as the corner slows. Searches are
 limited by a count of runs. The measurement code is the package `mtb/`, with
 its tests in `tests/`.
 
+The error model (`mtb/model.py`) places each of the 63 transitions where the
+residue at its deciding latch equals that latch's offset, t(k) = sum over the
+cells above it of s_i(k) (D_i + m_i(k)) + o(k), and gives INL at every
+transition and DNL of every inner code in the LSB of the +-16 slope. Each bench
+that uses it makes its own block runs at its own corner (`benches/blocks.py`):
+the extracted array between multiplexers fed by Tm chains and the latches and
+Tm chains of the next cells (D_i, each line over its bypass, and the input
+paths), a unit cell and cell E1 with each trace granted (m_i, the switched path
+differences), a bisection of the latch offsets (o), and .noise of the unit pair
+at its trip point (the jitter estimate, the pair's noise over its edge slope,
+scaled by the square root of the pair delays that both traces cross).
+
+The logic goes through the kit's stock OpenROAD flow by `make flow` (part of
+`make all`): synthesis from the SystemVerilog, placement, a clock tree after
+the delay cell and routing, timed by OpenSTA at the slow and the fast corner one
+at a time on the routed netlist and its parasitics, with a 5% derate. The
+constraints (`flow/mtb_logic.sdc`) check q1 against the delayed completion on
+the same edge and hold against the grant hand-over after the first falling
+input edge. The energy bench simulates the routed netlist in kit cells.
+
 The table below lists the benches, their rows, and the wrong converter that
 each figure is there to catch.
 
 | Bench | Corners | Figures | Rows | Catches |
 |---|---|---|---|---|
-| converter | all | lsb_ps; terr_lsb at 0, +-8, +-16 LSB; conversion_ns | lsb, terr_typ, terr | a gain error (lsb), a line off its weight (terr), S and R exchanged (negative LSB, the bench fails) |
-| sweep | all | code_error_lsb of 24 conversions at tt and 8 elsewhere, in cycles at 40 MHz; code_step_lsb of points one LSB apart | function_typ, function, function_adjacent | a stuck bit or lost codes (steps of 0 or 3), cell E2's multiplexer outputs swapped (codes off by 3 LSB; the planted circuit fault), slow relaxation (wrong codes after +-5 ns) |
+| converter | all | lsb_ps; terr_lsb at 0, +-8, +-16 LSB; conversion_ns; carry_model_error_lsb at -16, -8, -1, +1, +8, +16 LSB | lsb, terr_typ, terr, model_agreement | a gain error (lsb), a line off its weight (terr), S and R exchanged (negative LSB, the bench fails), a model that misses a line excess which cancels at the major carries but adds three times at +-1 (model_agreement) |
+| sweep | all | code_error_lsb of 24 conversions at tt and 8 elsewhere, in cycles at 40 MHz; code_step_lsb of points one LSB apart | function_typ, function, function_adjacent | a stuck bit or lost codes (steps of 0 or 3), cell E2's multiplexer outputs swapped (codes off by 3 LSB in the CI runs of commits 8a52df5 to 14215f5), slow relaxation (wrong codes after +-5 ns) |
 | metastable | all | code_error_lsb from 0.01 to 1 ps either side of the decisions of M5, M1 (+2) and M0 (+1); decision_error_lsb of M1 and M0 | metastability, decision_placement | a select landing between two edges (codes off by more than one), +1 or +2 transitions 0.5 LSB or more from ideal |
 | offset | tt, 30 samples | offset_lsb in the sample's LSB | offset_sigma | mismatched input paths; a decode that loses the sign (codes either side of the zero, first three samples) |
 | cellmismatch | tt, 30 samples | path_lsb of one cell | cell_path_sigma (project stretch row) | Tm and multiplexer mismatch in the +-1 transitions |
-| energy | tt | energy_pj over 4 conversions, logic in kit transistors, codes checked | energy | extra switching (glitches, crowbar current in relaxation) |
-| logic | none | failures, reset_unknowns of the Icarus testbench, once for each standard-cell library | logic_bench, logic_reset | a capture edge too close to the last grant change, a flop left out of reset |
+| energy | tt | energy_pj over 4 conversions, logic in kit transistors, codes checked | energy | extra switching (glitches, crowbar current in relaxation), MUTEX restore devices ten times too wide (the planted circuit fault, 4.57 pJ) |
+| model | all | inl_lsb, dnl_lsb (largest of each sign); jitter_lsb, an estimate from .noise | inl, dnl, dnl_stretch, jitter | a line off its weight or a slow pair that adds nothing (DNL at the odd codes), a latch offset, cell E5 to E1 with trace b's Tm fed from ca (the planted model fault, DNL of -4.6 LSB at tt) |
+| logic | none | failures, reset_unknowns of the Icarus testbench, once for each standard-cell library | logic_bench, logic_reset | a capture edge too close to the last grant change, a flop left out of reset, the grant register clocked on the raw completion (the planted logic fault) |
+| flow | none | setup_slack_ns, hold_slack_ns (worst of the slow and fast corner, each timed alone), violations | flow_setup, flow_hold, flow_violations | a completion delay too short for the grants (setup), hold repaired by delaying q1[0] past its own capture edge (hold), routing and antenna errors |
 | dline | tt, ss_cold, ff_cold | lsb_ps of the 16 LSB line over its bypass, extracted array alone | line16_lsb (array configuration) | a unit pair drawn or sized wrong |
 
 Transitions at 0, +-8 and +-16 LSB are located to 0.05 LSB, so the transition
