@@ -42,21 +42,26 @@ def read_corner(folder, corner):
 
 
 def summary(rows):
-    """Located transitions, and the INL and DNL of transistors and model
-    where every transition was located."""
+    """Located transitions, and the INL and DNL of transistors and model.
+    A transition that was not located leaves out its own INL and the DNL of
+    the two codes beside it; the LSB needs both +-16 transitions."""
     measured = {k: t for k, (t, _) in rows.items() if math.isfinite(t)}
     predicted = {k: m for k, (_, m) in rows.items()}
     modelled = model.linearity(predicted)
     result = {"located": len(measured), "missing": sorted(set(rows) - set(measured)),
               "model_inl": model.extremes(modelled.inl.values()),
               "model_dnl": model.extremes(modelled.dnl.values()),
-              "model_lsb": modelled.lsb}
-    if not result["missing"]:
-        found = model.linearity(measured)
-        result.update(inl=model.extremes(found.inl.values()), dnl=model.extremes(found.dnl.values()),
-                      lsb=found.lsb, error=model.extremes((predicted[k] - measured[k]) / found.lsb
-                                                         for k in measured),
-                      dnl_codes=found.dnl, model_codes=modelled.dnl)
+              "model_lsb": modelled.lsb, "model_codes": modelled.dnl}
+    if 16 in measured and -16 in measured:
+        lsb = (measured[16] - measured[-16]) / 32
+        if not lsb > 0:
+            raise RecordError(f"LSB {lsb:.4g} from the +-16 transitions is not positive")
+        inl = {k: t / lsb - k for k, t in measured.items()}
+        dnl = {code: (measured[code + 1] - measured[code]) / lsb - 1
+               for code in modelled.dnl if code in measured and code + 1 in measured}
+        result.update(inl=model.extremes(inl.values()), dnl=model.extremes(dnl.values()), lsb=lsb,
+                      error=model.extremes((predicted[k] - measured[k]) / lsb for k in measured),
+                      dnl_codes=dnl)
     return result
 
 
@@ -89,26 +94,29 @@ def table(folder, commit):
         result = summary(read_corner(folder, corner))
         results[corner] = result
         missing = result["missing"]
-        complete = not missing
+        measured = "lsb" in result
         lines += [f"   * - {corner}",
-                  f"     - {result['located']} of 63" + ("" if complete else f", not {missing}"),
-                  f"     - {result['lsb'] * 1e12:.2f}" if complete else "     - not measured",
-                  f"     - {span(result['inl'])}" if complete else "     - not measured",
-                  f"     - {span(result['dnl'])}" if complete else "     - not measured",
+                  f"     - {result['located']} of 63" + (f", not {missing}" if missing else ""),
+                  f"     - {result['lsb'] * 1e12:.2f}" if measured else "     - not measured",
+                  f"     - {span(result['inl'])}" if measured else "     - not measured",
+                  f"     - {span(result['dnl'])}" if measured else "     - not measured",
                   f"     - {span(result['model_inl'])}",
                   f"     - {span(result['model_dnl'])}",
-                  f"     - {span(result['error'])}" if complete else "     - not measured"]
+                  f"     - {span(result['error'])}" if measured else "     - not measured"]
+    if any(result["missing"] for result in results.values()):
+        lines += ["",
+                  "A transition that was not located has no INL, and the codes either side of it",
+                  "have no DNL, in the table above."]
     return "\n".join(lines) + "\n", results
 
 
 def plot(results, path):
     figure, axes = plt.subplots(len(results), 1, figsize=(6.4, 2.2 * len(results)), sharex=True)
     for axis, (corner, result) in zip(axes, results.items()):
-        codes = sorted(result["model_codes"]) if "model_codes" in result else []
-        if codes:
-            axis.plot(codes, [result["dnl_codes"][code] for code in codes], "o", markersize=3,
-                      label="transistors")
-            axis.plot(codes, [result["model_codes"][code] for code in codes], "-", linewidth=1, label="model")
+        codes = sorted(result["model_codes"])
+        found = sorted(result.get("dnl_codes", {}))
+        axis.plot(found, [result["dnl_codes"][code] for code in found], "o", markersize=3, label="transistors")
+        axis.plot(codes, [result["model_codes"][code] for code in codes], "-", linewidth=1, label="model")
         axis.axhline(0.5, color="grey", linewidth=0.6, linestyle="--")
         axis.axhline(-0.5, color="grey", linewidth=0.6, linestyle="--")
         axis.set_ylabel(f"DNL (LSB)\n{corner}")

@@ -46,6 +46,19 @@ def test_missing_transitions_are_listed(tmp_path):
     text, results = linearity_table.table(tmp_path, "abc1234")
     assert results["ss_cold"]["missing"] == [-7, 5]
     assert "61 of 63, not [-7, 5]" in text
+    assert "have no DNL" in text
+    # codes -8, -7, 4 and 5 have no width, the rest are exact
+    assert sorted(set(model.TRANSITIONS[:-1]) - set(results["tt"]["dnl_codes"])) == [-8, -7, 4, 5]
+    assert results["tt"]["dnl"] == pytest.approx((0.0, 0.0), abs=1e-9)
+
+
+def test_missing_end_transition_leaves_no_lsb(tmp_path):
+    transistors = ideal_times()
+    del transistors[16]
+    for corner in linearity_table.CORNERS:
+        write_record(tmp_path, corner, transistors, ideal_times())
+    text, results = linearity_table.table(tmp_path, "abc1234")
+    assert "lsb" not in results["tt"]
     assert "not measured" in text
 
 
