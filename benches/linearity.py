@@ -8,11 +8,13 @@ import threading
 from mtb import model, spice, transitions
 
 from .blocks import parameters
-from .common import Bench, Searches, main
+from .common import LIMIT, Bench, Conversion, Searches, main
 
 # Each worker thread runs its own searches, one ngspice run at a time.
 WORKERS = int(os.environ.get("LINEARITY_WORKERS", "3"))
 MAX_RUNS = 10
+HALF_LSB = 0.025        # half the bracket
+PROBE_LSB = 0.05        # first step either side of the estimate
 
 
 def main_bench():
@@ -23,15 +25,31 @@ def main_bench():
     predicted = model.transitions(model.read(path))
     lsb = (predicted[16] - predicted[-16]) / 32
 
-    # Short runs, stopped once the deciding latch has granted, locate each
-    # transition from the model's estimate. The codes are not confirmed.
+    # Each transition from the model's estimate, without the logic, so the
+    # codes either side are not confirmed.
     pending = list(model.TRANSITIONS)
     found, failed = {}, {}
     lock = threading.Lock()
 
+    def locate(searches, k):
+        """Short runs, stopped once the deciding latch has granted, each
+        standing as final. Near some transitions the latch's decision flips
+        back and forth over about 1 ps from run to run, and the narrowest
+        pair of runs that decide apart is then the transition."""
+        cell = transitions.deciding_cell(k)[0]
+
+        def run(dt, final):
+            conversion = Conversion(bench, dt, until=cell)
+            searches.take(conversion)
+            outcome = searches.outcome(conversion, k)
+            outcome.final = True
+            return outcome
+
+        return transitions.locate(run, predicted[k], HALF_LSB * lsb, MAX_RUNS, first_step=PROBE_LSB * lsb,
+                                  limit=LIMIT * bench.vdd).point
+
     def work():
         searches = Searches(bench)
-        searches.estimate = dict(predicted)
         searches.lsb = lsb
         while True:
             with lock:
@@ -39,7 +57,7 @@ def main_bench():
                     return
                 k = pending.pop(0)
             try:
-                point = searches.locate(k, max_runs=MAX_RUNS, logic=False).point
+                point = locate(searches, k)
                 with lock:
                     found[k] = point
                 print(f"transition {k:+d}: {point * 1e12:.3f} ps, model {predicted[k] * 1e12:.3f} ps",
