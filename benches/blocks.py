@@ -23,7 +23,7 @@ SEPARATION = 20e-12     # earlier input of a cell ahead of the later, about one 
 
 # Offset search: first runs at -WINDOW and +WINDOW, brackets narrowed to
 # RESOLUTION within RUNS runs.
-WINDOW     = 2e-12
+WINDOW     = 1e-12
 RESOLUTION = 1e-12
 RUNS       = 14
 LATCH_STOP = 3e-9
@@ -172,19 +172,28 @@ def measure_array(record, vdd):
 CELL_KINDS = {"unit": ("mtb_pair", "mtb_pair_in"), "last": ("mtb_pair_slow", "mtb_pair")}
 
 
-def cell_deck(signoff):
+def cell_deck(signoff, balance=0.0):
     """A cell of each kind with trace a granted and another with trace b,
-    between cell-input pairs and the first pairs of its line and bypass."""
+    between cell-input pairs and the first pairs of its line and bypass. The
+    earlier input leads by SEPARATION past the latch's balance, the input
+    separation t(b) - t(a) at which it is as likely to grant either trace."""
     vdd = signoff.vdd
+
+    def times(separation):
+        return INPUTS + max(0.0, -separation), INPUTS + max(0.0, separation)
+
+    a_first, b_first = times(balance + SEPARATION), times(balance - SEPARATION)
     body = ["vdd_ip   vdd   0  {vdd}",
             "vdd_drv  vdrv  0  {vdd}",
             "",
-            source("vearly", "early", INPUTS, vdd),
-            source("vlate", "late", INPUTS + SEPARATION, vdd)]
+            source("va_a", "ta_a", a_first[0], vdd),
+            source("vb_a", "tb_a", a_first[1], vdd),
+            source("va_b", "ta_b", b_first[0], vdd),
+            source("vb_b", "tb_b", b_first[1], vdd)]
     for kind, (line_pair, pass_pair) in CELL_KINDS.items():
         for granted in ("a", "b"):
             name = f"{kind}_{granted}"
-            a_source, b_source = ("early", "late") if granted == "a" else ("late", "early")
+            a_source, b_source = f"ta_{granted}", f"tb_{granted}"
             body += ["",
                      f"* {kind} cell, trace {granted} first",
                      f"xdrv_a_{name}  ia_{name}  {a_source}  vdrv 0  sg13g2_buf_1",
@@ -309,12 +318,13 @@ def latch_offsets(signoff, folder, max_runs=RUNS):
         cell = max((5, 0), key=lambda cell: brackets[cell][1] - brackets[cell][0])
         run(0.5 * sum(brackets[cell]))
 
-    offsets, widths = {}, {}
+    offsets, widths, balances = {}, {}, {}
     for cell in (5, 0):
         low, high = bracket(cell)
         offsets[cell] = 0.5 * (trials[low][cell][1] + trials[high][cell][1])
         widths[cell] = high - low
-    return offsets, widths
+        balances[cell] = 0.5 * (low + high)
+    return offsets, widths, balances
 
 
 # ------------------------------------------------------------------------------
@@ -419,11 +429,11 @@ def parameters(signoff, folder, noise=True, log=print):
     spice.run_deck(array_deck(signoff, pair_delay), folder / "array", "deck")
     lines, inputs, array_delay = measure_array(wave.read_wave(folder / "array" / "wave.txt"), signoff.vdd)
 
-    spice.run_deck(cell_deck(signoff), folder / "cells", "deck")
+    offsets, widths, balances = latch_offsets(signoff, folder)
+
+    spice.run_deck(cell_deck(signoff, balances[5]), folder / "cells", "deck")
     muxes, cell_delay = measure_cells(wave.read_wave(folder / "cells" / "wave.txt"), signoff.vdd)
     kind = {cell: "unit" if cell > 1 else "last" for cell in model.LINE_CELLS}
-
-    offsets, widths = latch_offsets(signoff, folder)
     offset = {cell: offsets[5] for cell in model.LINE_CELLS}
     offset[0] = offsets[0]
 

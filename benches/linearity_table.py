@@ -110,8 +110,9 @@ def table(folder, commit):
     return "\n".join(lines) + "\n", results
 
 
-def plot(results, path):
-    figure, axes = plt.subplots(len(results), 1, figsize=(6.4, 2.2 * len(results)), sharex=True)
+def plot(results, path, commit):
+    figure, axes = plt.subplots(len(results), 1, figsize=(6.4, 2.4 * len(results)), sharex=True)
+    figure.suptitle(f"DNL, extracted array (make linearity, commit {commit.split()[0]}) and model", fontsize=9)
     for axis, (corner, result) in zip(axes, results.items()):
         codes = sorted(result["model_codes"])
         found = sorted(result.get("dnl_codes", {}))
@@ -138,8 +139,9 @@ def main(arguments):
     try:
         if not commit_file.is_file():
             raise RecordError(f"{commit_file}: no commit recorded for the run")
-        text, results = table(folder, commit_file.read_text().strip())
-        plot(results, picture)
+        commit = commit_file.read_text().strip()
+        text, results = table(folder, commit)
+        plot(results, picture, commit)
     except (RecordError, model.ModelError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

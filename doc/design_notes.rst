@@ -425,17 +425,42 @@ With trace b's Tm chain taken from ca (the planted slip), ca carries two Tm
 inputs and cb none, the cell's latch offset grows to 5.5 ps, and the model
 bench ended on an error, which the sign-off does not count as a catch. The
 search now steps outward until each latch has granted both sides, within a
-count of runs, and the planted slip reads a DNL of -4.6 LSB at tt.
+count of runs. The first CI run with that search still lost the fault at
+ss_hot and ss_cold: the cell run, which gives the multiplexer path
+differences, put the earlier input only 20 ps ahead, and with the slip the
+latch needs 10.4 ps at ss_hot before it grants trace a, so it granted the
+wrong trace there. The cell run now places the earlier input 20 ps past the
+latch's balance point from the offset search, and the planted slip reads a
+DNL of -1.5 to -3.7 LSB over the four corners (patched copy).
 
 37 Planted circuit faults within the CI budget
 ==============================================
 
 With the model, its block runs in the converter bench and the model's own
-planted fault, CI rose by about 35 CPU-minutes. The planted swap of cell E2's
-multiplexer outputs, caught by function_typ in every CI run from commit
-8a52df5 to 14215f5 (codes off by 3 LSB), reran the sweep at tt for 12 to 15
-CPU-minutes. It is replaced by a slip that the energy bench catches in under
-6: the MUTEX restore devices drawn ten times too wide, which hand the grant
-over early in relaxation and raise the energy at tt from 3.46 to 4.57 pJ
-(energy bench, patched copy, extracted array). The sweep at tt, which caught
-the swap in those runs, is unchanged.
+planted fault, the first whole CI run of this version took 188 CPU-minutes
+against 180. The planted swap of cell E2's multiplexer outputs, caught by
+function_typ in every CI run from commit 8a52df5 to 14215f5 (codes off by 3
+LSB), reran the sweep at tt for 15 to 18 CPU-minutes. A MUTEX with restore
+devices ten times too wide was tried in its place and read 4.57 pJ against
+3.46 pJ at tt in the energy bench (patched copy, extracted array), a catch
+that still costs 6 CPU-minutes. The planted circuit slip beside the model's
+is now a unit pair's resistor lengthened in the schematic without redrawing
+the array, which LVS of the array catches in seconds. The sweep at tt, which
+caught the multiplexer swap in those runs, is unchanged.
+
+38 Linearity searches that repeated one pair of runs
+====================================================
+
+The first ``make linearity`` (commit d5d0919) located 62 of the 63
+transitions at tt and 60 at ss_cold. It missed -1 at tt and -23, -2 and +23
+at ss_cold. Near those transitions the deciding latch's decision flipped back
+and forth over about 1 ps from run to run (for -23 at ss_cold, a run at
+-706.6 ps granted the higher code and runs at -705.9 and -706.7 ps the
+lower). The bench ran short runs only, stopped at the latch, which the search
+never ranks as final, so it kept placing the same final pair around the
+narrowest flip and spent its 10 runs there. In the linearity bench a short
+run now stands as final, so the narrowest pair of runs that decide apart ends
+the search. Over the transitions located, that run read INL of -0.164 to
++0.187 LSB and DNL of -0.112 to +0.161 LSB at tt, and the model lay within
+-0.075 to +0.113 LSB of the transistors at tt and -0.183 to +0.191 LSB at
+ss_cold.

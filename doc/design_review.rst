@@ -12,8 +12,7 @@ MunTimeBalance design review findings
 The plan was reviewed against the specification before any circuit was
 designed, by working concrete cases through it. The table below lists each
 finding with its failing case, its severity, the fix taken into the design and
-the test or run that covers it. A part that is not built yet carries its
-finding on the pending list (signoff/pending) until it lands.
+the test or run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +54,9 @@ finding on the pending list (signoff/pending) until it lands.
      - Allowances set from the DNL at +-1 LSB: excess 0.05, ratio 0.10,
        multiplexer 0.05, offset 0.05 LSB. Bypass wiring matched to the lines.
      - Metastable bench, which prints the decision points of M1 and M0
-       (t(+2) and t(+1)). The model's dnl row and the long linearity run are
-       pending.
+       (t(+2) and t(+1)); model bench (dnl row, every corner); converter
+       bench (model against transistors at -1 and +1); ``make linearity``
+       (doc/linearity.rst).
    * - R5
      - medium
      - The typical allowances added up to 0.5 LSB and left nothing for the
@@ -100,9 +100,9 @@ finding on the pending list (signoff/pending) until it lands.
 2 Cases from the second review
 ==============================
 
-Three further cases were found by reading the plan. Each holds for the plan as
-written, and each concerns a part that is not built yet, so it stands on the
-pending list with the rule that the part must follow.
+Three further cases were found by reading the plan. Each held for the plan as
+written and concerned a part that was not built then, and each part follows
+the rule below.
 
 .. list-table::
    :header-rows: 1
@@ -119,22 +119,25 @@ pending list with the rule that the part must follow.
      - carry_model_error_lsb also takes the -1 and +1 LSB transitions, under
        the same 0.25 LSB limit at every corner. The metastable bench already
        locates t(+1).
-     - Not built yet (model); pending.
+     - Converter bench (carry_model_error_lsb at -16, -8, -1, +1, +8 and
+       +16 LSB, model_agreement row at every corner).
    * - 2
      - q1[0] is both data and the source of the capture clock. Timed as an
        ordinary input, hold repair delays q1[0] past its own capture edge.
      - q1 to the capture flops is constrained as a same-edge setup check,
        latest data against earliest delayed completion, and hold is checked
        against the grant hand-over after the first falling input edge.
-     - Not built yet (flow); pending.
+     - Flow bench (flow/mtb_logic.sdc; flow_setup and flow_hold rows,
+       slow and fast corners timed one at a time).
    * - 3
      - The DNL budget gives 1 ps to random mismatch, but ten Tm chains and
        the cell paths sit in t(+1) and are left out.
      - The Tm chains and cell paths get their own mismatch allowance, from
        a fixed-seed run of one cell's path difference, and the model reports
        DNL with it.
-     - The cell mismatch bench measures the sigma (finding R11). Its use in
-       the model is not built yet; pending.
+     - The cell mismatch bench measures the sigma (finding R11), and the
+       model gives the DNL at one and three sigma from it (datasheet,
+       section 7).
 
 3 Findings on revision 2
 ========================
@@ -163,8 +166,8 @@ table below lists the four findings and where each is covered.
        the project's stretch row cell_path_sigma (0.10 LSB); the dnl row
        judged on the nominal extracted model; the one- and three-sigma DNL
        given in the datasheet.
-     - Cell mismatch bench (30 samples at tt). The model and the datasheet
-       are not built yet; pending.
+     - Cell mismatch bench (30 samples at tt); model bench (dnl row);
+       datasheet, section 7 (DNL at one and three sigma).
    * - R12
      - high
      - Priced from a measured 30 to 40 s a conversion, the benches of the
@@ -193,7 +196,7 @@ table below lists the four findings and where each is covered.
        0.36 LSB.
      - The cell-input pair keeps the unit pair's first inverter and takes
        its fast fall from its second stage only.
-     - Converter bench (transition errors), metastable bench (decision
-       placement of M1 and M0). The model's carries at -1 and +1 are
-       pending.
+     - Converter bench (transition errors, and the model's carries at -1
+       and +1 against the transistors), metastable bench (decision
+       placement of M1 and M0).
 

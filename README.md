@@ -201,11 +201,11 @@ each figure is there to catch.
 | metastable | all | code_error_lsb from 0.01 to 1 ps either side of the decisions of M5, M1 (+2) and M0 (+1); decision_error_lsb of M1 and M0 | metastability, decision_placement | a select landing between two edges (codes off by more than one), +1 or +2 transitions 0.5 LSB or more from ideal |
 | offset | tt, 30 samples | offset_lsb in the sample's LSB | offset_sigma | mismatched input paths; a decode that loses the sign (codes either side of the zero, first three samples) |
 | cellmismatch | tt, 30 samples | path_lsb of one cell | cell_path_sigma (project stretch row) | Tm and multiplexer mismatch in the +-1 transitions |
-| energy | tt | energy_pj over 4 conversions, logic in kit transistors, codes checked | energy | extra switching (glitches, crowbar current in relaxation), MUTEX restore devices ten times too wide (the planted circuit fault, 4.57 pJ) |
-| model | all | inl_lsb, dnl_lsb (largest of each sign); jitter_lsb, an estimate from .noise | inl, dnl, dnl_stretch, jitter | a line off its weight or a slow pair that adds nothing (DNL at the odd codes), a latch offset, cell E5 to E1 with trace b's Tm fed from ca (the planted model fault, DNL of -4.6 LSB at tt) |
+| energy | tt | energy_pj over 4 conversions, logic in kit transistors, codes checked | energy | extra switching (glitches, crowbar current in relaxation) |
+| model | all | inl_lsb, dnl_lsb (largest of each sign); jitter_lsb, an estimate from .noise | inl, dnl, dnl_stretch, jitter | a line off its weight or a slow pair that adds nothing (DNL at the odd codes), a latch offset, cell E5 to E1 with trace b's Tm fed from ca (the planted model fault, DNL of -1.5 to -3.7 LSB over the corners) |
 | logic | none | failures, reset_unknowns of the Icarus testbench, once for each standard-cell library | logic_bench, logic_reset | a capture edge too close to the last grant change, a flop left out of reset, the grant register clocked on the raw completion (the planted logic fault) |
 | flow | none | setup_slack_ns, hold_slack_ns (worst of the slow and fast corner, each timed alone), violations | flow_setup, flow_hold, flow_violations | a completion delay too short for the grants (setup), hold repaired by delaying q1[0] past its own capture edge (hold), routing and antenna errors |
-| dline | tt, ss_cold, ff_cold | lsb_ps of the 16 LSB line over its bypass, extracted array alone | line16_lsb (array configuration) | a unit pair drawn or sized wrong |
+| dline | tt, ss_cold, ff_cold | lsb_ps of the 16 LSB line over its bypass, extracted array alone | line16_lsb (array configuration) | a unit pair drawn or sized wrong; with LVS, a gate link left out of the drawing (the planted layout fault) and a unit pair's resistor changed in the schematic alone (a planted circuit fault) |
 
 Transitions at 0, +-8 and +-16 LSB are located to 0.05 LSB, so the transition
 errors are known to that resolution. A bench's ideal never comes from the
