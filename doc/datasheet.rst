@@ -150,10 +150,10 @@ that the results of section 4 use follow in the next table.
    * - Interval range
      - dt within +-32 LSB converts, and intervals beyond it give -32 or +31
        (sweep bench at +-1, +-3 and +-5 ns at tt and at +-5 ns at the other
-       corners, CI run of commit 14215f5, extracted array)
+       corners, CI run of commit 79fb676, extracted array)
    * - Conversion time, first input edge to completion
-     - 3.75 ns at tt, 6.01 ns at ss_hot, 6.24 ns at ss_cold, 2.44 ns at
-       ff_cold (converter bench, CI run of commit 8a52df5, extracted array)
+     - 3.75 ns at tt, 6.07 ns at ss_hot, 6.24 ns at ss_cold, 2.44 ns at
+       ff_cold (converter bench, CI run of commit 79fb676, extracted array)
    * - Capture after completion
      - The delay of sg13g2_dlygate4sd3_1 in the kit's Liberty files, 0.42 ns
        at tt, 0.65 ns at ss_hot and 0.29 ns at ff_cold (as read by the logic
@@ -164,7 +164,7 @@ that the results of section 4 use follow in the next table.
      - Must end before the next cycle's first rising edge. At dt = +-5 ns
        both inputs are low for 7.5 ns, and the conversions that followed the
        +-5 ns points of the sweep came out exact at ss_hot, ss_cold and
-       ff_cold (CI run of commit 8a52df5, extracted array). The relaxation
+       ff_cold (CI run of commit 79fb676, extracted array). The relaxation
        time itself was not measured directly.
 
 The corners are given below. Each uses the sg13_lv MOS models of its process
@@ -263,6 +263,14 @@ logs of the run, and a run that lacks a bench or a figure gives no table.
 
 .. include:: results.rst
 
+The model places each transition where the residue at its deciding latch
+equals that latch's offset, from each line's delay over its bypass in the
+extracted array, each cell's switched multiplexer path difference with either
+trace granted, and the latch offsets, all from block runs at the same corner.
+Its jitter is an estimate from .noise: the unit pair's output noise at its
+trip point over the slope of its rising edge, scaled by the square root of
+the number of pair delays that both traces cross before cell 0.
+
 5 Curves
 ========
 
@@ -287,17 +295,17 @@ are shown below for each corner, with the specification's LSB limits dashed.
 
 The supply current and the energy drawn over the five conversion cycles of the
 energy bench at tt are shown below, each from its first input edge. In the CI
-run of commit 14215f5 (extracted array, logic in kit cells) each cycle drew
-3.17 to 3.27 pJ, of which 2.00 to 2.14 pJ came before the later input fell.
-The rest is drawn in the grant hand-over that follows the first falling input
-edge and in relaxation. The current fell below 10 uA, some 30 times the idle
-leakage, within 4.4 to 5.1 ns of the later falling input edge.
+run of commit 79fb676 (extracted array, routed logic in kit cells) each cycle
+drew 3.36 to 3.53 pJ, of which 2.12 to 2.32 pJ came before the later input
+fell. The rest is drawn in the grant hand-over that follows the first falling
+input edge and in relaxation. The current fell below 10 uA, some 30 times the
+idle leakage, within 4.5 to 5.2 ns of the later falling input edge.
 
 .. image:: energy_tt.png
 
 The drawn array is shown below (``make layout-picture``). Units sit in rows of
 one orientation, each line in a contiguous run, with dummy units at the row
-ends and a dummy row above and below. In the CI run of commit 14215f5 it passed
+ends and a dummy row above and below. In the CI run of commit 79fb676 it passed
 DRC with no violation and LVS with 135 devices and 26 ports, in 1706 um2.
 
 .. image:: mtb_dline.png
@@ -337,7 +345,7 @@ schematic runs at the corner named, unless a CI run is named.
      - One pair, 24.98 ps (24.4 ps at best), against 99.2 ps for a
        symmetric pair
      - Half a unit pair, 20.30 ps at tt and 14.67 to 30.68 ps over the
-       corners (converter bench, CI run of commit 14215f5, extracted array)
+       corners (converter bench, CI run of commit 79fb676, extracted array)
      - A whole pair spreads too far over the corners for the 14 to 32 ps
        limits, as explained below
    * - 1 LSB line
@@ -399,8 +407,8 @@ so the MUTEX sees the same load on both outputs.
 **Tm mismatch.** The transition at 0 is decided by M5 ahead of every Tm, while
 the +1 transition carries Tm_a - Tm_b of all five cells. The sigma of one
 cell's path difference is 0.343 LSB against the stretch target of 0.10 LSB
-(cell mismatch bench, 30 samples at tt, CI run of commit 8a52df5, schematic
-cell). The architecture (revision 2, section 4) estimates that no Tm chain
+(cell mismatch bench, 30 samples at tt, CI runs of commits 8a52df5 and
+79fb676, schematic cell). The architecture (revision 2, section 4) estimates that no Tm chain
 within the energy budget brings it to 0.10 LSB. The dnl row is judged on the
 nominal model, as the specification words it, so this term is not in the table
 of section 4.
@@ -422,21 +430,25 @@ removes the term.
 **Relaxation.** The time from the later falling input edge to all traces low
 was not measured directly. Two results bear on it. The conversions that
 followed the +-5 ns points came out exact at ss_hot, ss_cold and ff_cold, where
-both inputs are low for 7.5 ns (CI run of commit 8a52df5, extracted array). At
+both inputs are low for 7.5 ns (CI run of commit 79fb676, extracted array). At
 tt the conversion after +5 ns is one of the four codes that missed by one near
 zero, so it does not show relaxation apart from that error. In the energy bench
-at tt the supply current fell below 10 uA within 5.1 ns of the later falling
-input edge (CI run of commit 14215f5, extracted array). That bounds the
+at tt the supply current fell below 10 uA within 5.2 ns of the later falling
+input edge (CI run of commit 79fb676, extracted array). That bounds the
 switching, not the trace levels, and holds for intervals up to 445 ps only.
 
 **Codes next to zero at tt.** In the sweep at tt, four of 24 codes missed by
-one (CI run of commit 14215f5, extracted array), at the points 0.1 LSB outside
-the transitions at -2, -1, +1 and +2, on the side of zero. In those cycles
-these transitions lay more than 0.1 LSB nearer zero than ideal, while the
-metastable bench, converting one interval from idle, placed M1 and M0 within
-0.09 LSB of the ideal +2 and +1 transitions at tt (CI run of commit 14215f5,
-extracted array). The cause of the difference was not looked into. The function
-rows allow one LSB and are met.
+one (CI run of commit 79fb676, extracted array), at the points 0.1 LSB outside
+the transitions at -2, -1, +1 and +2, on the side of zero. Those transitions
+lie nearer zero than ideal. The converter bench, converting single intervals
+from idle, placed -1 and +1 at -18.51 and +18.43 ps against an LSB of 20.30 ps,
+0.09 LSB nearer zero (same run, extracted array), where the model puts them
+0.04 and 0.02 LSB nearer zero. Codes 0 and -1 are therefore about 0.1 LSB
+narrow in transistors, and ``make linearity`` shows the wider spread of the
+transistors' DNL at tt against the model's (section 8). In the sweep's cycles
+the same transitions lay more than 0.1 LSB nearer zero, a difference between
+cycles and single conversions that was not looked into. The function rows
+allow one LSB and are met.
 
 **Rows out of reach.** No row of the specification has been declared out of
 reach. A row that a run misses shows a negative margin in the table of
@@ -444,5 +456,18 @@ section 4.
 
 **Untrimmed LSB and offset.** The converter has no trim. Its LSB lies 4.8%
 above 14 ps at ff_cold and 4.1% below 32 ps at ss_cold (converter bench, CI run
-of commit 14215f5, extracted array), and its zero-crossing offset is not
+of commit 79fb676, extracted array), and its zero-crossing offset is not
 corrected.
+
+8 Linearity in transistors
+==========================
+
+``make linearity`` locates all 63 transitions of the extracted converter at tt
+and ss_cold, outside the sign-off, and compares them with the model from the
+same run's own block runs. Its record follows, with any transition that was
+not located. The DNL of each code is drawn below, transistors as points and
+the model as a line.
+
+.. include:: linearity.rst
+
+.. image:: linearity.png

@@ -56,41 +56,48 @@ The IP's pins are listed below. The analog core (mtb_core) and the logic
 
 ## 2 Results
 
-The figures below are from the CI run of commit 8a52df5 on 2026-12-21
-(`make test` on a clean clone); the run of commit 7e89673, before the sweep
-at tt was split into four transients, printed the same figure for every row. Every converter bench simulates the drawn
-array from its extracted netlist (capacitance only) with the other blocks
-from their schematics; signoff labels such rows "met on the schematic"
-because not every block is drawn yet. The cell mismatch bench simulates one
-schematic cell. No figure comes from a model yet.
+The figures below are from the CI run of commit 79fb676 on 2026-12-21 (`make
+test` on a clean clone), which ended SIGNOFF PASS on both configurations.
+Every converter bench simulates the drawn array from its extracted netlist
+(capacitance only) with the other blocks from their schematics; signoff
+labels such rows "met on the schematic" because not every block is drawn. The
+model takes its parameters from block runs on the same netlists at each
+corner. The cell mismatch bench simulates one schematic cell. The datasheet
+(`doc/datasheet.rst`, section 4) gives every row at every corner with its
+margin, written by `make datasheet` from the same run.
 
-| Row | Limit | Figure, worst first | Corners | Netlist |
+| Row | Limit | Figure, worst first | Corners | From |
 |---|---|---|---|---|
 | lsb | 14 to 32 ps | 14.67 ps ff_cold; 20.30 tt, 29.56 ss_hot, 30.68 ss_cold | all | extracted array |
 | terr_typ | +-0.5 LSB | +0.069 LSB | tt | extracted array |
 | terr | +-0.8 LSB | +0.109 LSB at ss_hot; -0.097 to +0.109 over all | all | extracted array |
 | offset_sigma | 0.4 LSB | 0.159 LSB, 30 samples | tt | extracted array |
 | metastability | +-1 LSB | code errors of -1 to +1 from 0.01 to 1 ps either side of M5, M1, M0 | all | extracted array |
-| energy | 4 pJ | 3.244 pJ | tt | extracted array, logic in kit transistors |
+| inl | +-1 LSB | +0.359 LSB at ss_cold; -0.357 to +0.359 over all | all | model |
+| dnl | +-0.5 LSB | +0.198 LSB at ss_cold; -0.183 to +0.198 over all | all | model |
+| model_agreement | +-0.25 LSB | +0.182 LSB at ss_hot (-16 LSB); -0.181 to +0.182 over all, -0.049 to +0.075 at the +-1 transitions | all | model against extracted array |
+| energy | 4 pJ | 3.459 pJ | tt | extracted array, routed logic in kit transistors |
 | function_typ | +-1 LSB | -1 to +1 over 24 conversions, 4 of them off by one | tt | extracted array |
 | function | +-1 LSB | 0 at ss_hot, ss_cold and ff_cold over 8 conversions each | all | extracted array |
 | logic_bench, logic_reset | 0 | 0 mismatches, 0 unknowns, with each corner's library | none | Icarus |
+| flow_setup, flow_hold | 0 ns | setup 0.129 ns, hold 0.158 ns, both at the fast corner | slow, fast | routed logic, OpenSTA |
+| flow_violations | 0 | 0 (routing, antenna, slew, capacitance, fanout) | | routed logic |
+| dnl_stretch (stretch) | +-0.25 LSB | +0.198 LSB at ss_cold | all | model |
+| jitter (stretch) | 0.15 LSB rms | 0.018 LSB rms at ss_hot and tt, an estimate from .noise | all | model |
 | function_adjacent (project) | 1 | 1 | all | extracted array |
 | decision_placement (project) | +-0.5 LSB | -0.223 LSB at ss_cold (M1) | all | extracted array |
 | cell_path_sigma (project, stretch) | 0.10 LSB | 0.343 LSB, 30 samples, missed | tt | schematic cell |
 | line16_lsb (array) | 14 to 32 ps | 14.73 ps ff_cold; 20.26 tt, 30.33 ss_cold | tt, ss_cold, ff_cold | extracted array alone |
-| inl, dnl, model_agreement | | not measured: the model is not built yet | | |
-| flow_setup, flow_hold, flow_violations | | not measured: the flow of the logic is not built yet | | |
 
 The converter bench also gives the conversion time, first input edge to
 completion, against the plan's budget of 5 ns at tt and 8 ns at ss: 3.75 ns
-at tt, 6.01 ns at ss_hot, 6.24 ns at ss_cold and 2.44 ns at ff_cold. At
+at tt, 6.07 ns at ss_hot, 6.24 ns at ss_cold and 2.44 ns at ff_cold. At
 ss_hot, ss_cold and ff_cold the conversions after the +-5 ns points, at
 mid-code, come out exact, so relaxation ends within the cycle. At tt the
 conversion after +5 ns is the point 0.1 LSB above the -1 transition, one of
 the four codes off by one below; the point 0.1 LSB above the -2 transition,
-converted first from idle, is off in the same way. The drawn array passes DRC with no
-violation, LVS (135 devices and 26 ports) and its row, in 1706 um2.
+converted first from idle, is off in the same way. The drawn array passes DRC
+with no violation, LVS (135 devices and 26 ports) and its row, in 1706 um2.
 The crossing corners are in `doc/crossings.rst`, where every row is met.
 
 The 24 conversions of the sweep at tt are drawn below against the ideal
@@ -98,13 +105,21 @@ staircase of the bench's own LSB and zero (doc/codes_tt.png, `make plot`
 from the same CI run). The four codes off by one are the points 0.1 LSB
 outside the transitions at -2, -1, +1 and +2, on the side of zero: in those
 cycles these four transitions lay more than 0.1 LSB nearer zero than ideal.
-The DNL that this implies is for the model to give.
+The converter bench, converting single intervals from idle, placed the -1
+and +1 transitions 0.09 LSB nearer zero than ideal at tt (-18.51 and +18.43
+ps against an LSB of 20.30 ps), and `make linearity` (`doc/linearity.rst`)
+found the transistors' DNL spread wider than the model's at tt.
 
 ![Codes at tt](doc/codes_tt.png)
 
-Rows not met and parts not built are listed in `signoff/pending`, which CI
-prints. `signoff run signoff/muntimebalance.toml` ends SIGNOFF OPEN, because
-the model and the flow are still to come.
+The cell path sigma leaves a DNL that the nominal model does not hold. With
+0.343 LSB in every cell the width of codes 0 and -1 has a sigma of 0.77 LSB,
+and the model puts the chance that code 0 is missing at 9 to 14% over the
+corners (datasheet, section 7). The Tm-free version that follows this one
+removes the term.
+
+`signoff/pending` lists the stretch row of the cell path sigma, which gates
+nothing. `signoff run signoff/muntimebalance.toml` ends SIGNOFF PASS.
 
 ## 3 Use
 
@@ -214,36 +229,44 @@ zero from their own runs at the +-16 and 0 transitions.
 
 ## 6 Simulation cost
 
-The costs below are from the same CI run, on 8 cores: 167.8 CPU-minutes
-(user and system time of `.ci/run`, from `/usr/bin/time`) and 28.0 minutes
-from start to end, against 180 CPU-minutes and 30 minutes. Each bench
-command prints the CPU time of its Python process and its ngspice runs,
-summed here over the corners and samples; no command took more than
-18.8 CPU-minutes. On a machine with 2 cores the same work would take about
-85 minutes by this count; no run was made on 2 cores. The CI runs of
-commits d0d0705 and dc2c9f2, with the same benches and the same figures, took
-113.3 and 138.0 CPU-minutes, 18.9 and 23.8 minutes: the CPU time of the same
-work differed by a factor of 1.5 between runs on this machine, so the table
-keeps the slowest run.
+The costs below are from the same CI run, on 8 cores: 186.9 CPU-minutes
+(user and system time of `.ci/run`, from `/usr/bin/time`) and 30.5 minutes
+from start to end, against 180 CPU-minutes and 30 minutes, so this run is 4%
+over the budget, which stands on the pending list. Each bench command prints
+the CPU time of its Python process and its simulator runs, summed here over
+the corners and samples; no command took more than 19.0 CPU-minutes. On a
+machine with 2 cores the same work would take about 94 minutes by this
+count; no run was made on 2 cores. The CPU time of the same work differs by
+up to a factor of 1.5 between runs on this machine: the metastable bench, whose
+code has not changed since commit 8a52df5, took 49.1 CPU-minutes here, 46.0 in
+the CI run of 8a52df5 and 38.1 in that of 14215f5, and those two runs did the
+same work in 167.8 and 134.3 CPU-minutes. At the speed of the run of 14215f5
+the whole of CI would take about 150 CPU-minutes.
 
 | Bench | Commands | CPU-minutes | Longest command |
 |---|---|---|---|
-| converter | 4 corners | 31.9 | 8.2 (ss_cold) |
-| sweep | 4 corners, 4 transients at tt | 39.3 | 18.8 (tt) |
-| metastable | 4 corners | 46.0 | 13.4 (ss_cold) |
-| offset | 30 samples at tt | 24.1 | 1.5 |
-| cellmismatch | 30 samples at tt | 3.2 | 0.1 |
-| energy | tt | 5.0 | 5.0 |
-| logic | Icarus, 3 libraries | under 0.1 | |
-| planted circuit fault | sweep at tt, patched copy | 15.4 | 15.4 |
-| the rest | Python set-up, logic and layout build, pytest, the array's DRC, LVS, extraction, row and layout fault | 2.9 | |
-| Total | | 167.8 | |
+| converter | 4 corners, with the model's block runs | 50.0 | 13.5 (ss_hot) |
+| metastable | 4 corners | 49.1 | 14.5 (ss_cold) |
+| sweep | 4 corners, 4 transients at tt | 40.4 | 19.0 (tt) |
+| offset | 30 samples at tt | 20.1 | 1.2 |
+| model | 4 corners | 6.4 | 1.7 |
+| energy | tt | 5.4 | 5.4 |
+| cellmismatch | 30 samples at tt | 3.4 | 0.1 |
+| logic, flow | Icarus, 3 libraries; OpenSTA, 2 corners | under 0.1 | |
+| planted model fault | model bench at 4 corners, patched copy | 7.6 | 2.1 |
+| the rest | Python set-up, logic, layout and flow build (the flow 1.6), pytest, the array's DRC, LVS, extraction and row, the logic fault and the array's two faults | 4.5 | |
+| Total | | 186.9 | |
 
 `make crossings` (outside CI) ran 12 converter commands and 5 array runs;
 its commands took 6.6 to 14.5 CPU-minutes each, 106 CPU-minutes in all.
+`make linearity` (outside CI) runs two commands of three searches each and
+took about 216 CPU-minutes and 45 minutes on 8 cores for commit d5d0919.
 
 ## 7 Documents
 
 - `doc/design_review.rst`: the review findings and where each is covered.
 - `doc/design_notes.rst`: design failures met, with cause and fix.
 - `doc/crossings.rst`: the crossing corners, written by `make crossings`.
+- `doc/datasheet.rst`: the datasheet, with its results, mismatch table and
+  curves written by `make datasheet` from a CI run.
+- `doc/linearity.rst`: the long linearity run, written by `make linearity`.
