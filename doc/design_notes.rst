@@ -460,7 +460,8 @@ lower). The bench ran short runs only, stopped at the latch, which the search
 never ranks as final, so it kept placing the same final pair around the
 narrowest flip and spent its 10 runs there. In the linearity bench a short
 run now stands as final, so the narrowest pair of runs that decide apart ends
-the search. Over the transitions located, that run read INL of -0.164 to
-+0.187 LSB and DNL of -0.112 to +0.161 LSB at tt, and the model lay within
--0.075 to +0.113 LSB of the transistors at tt and -0.183 to +0.191 LSB at
-ss_cold.
+the search. The run of commit 79fb676 located all 63 transitions at both
+corners (doc/linearity.rst): the transistors read DNL of -0.122 to +0.116 LSB
+at tt against the model's -0.037 to +0.059, and -0.158 to +0.216 LSB at
+ss_cold against the model's -0.177 to +0.198, with the model within -0.075 to
++0.119 LSB of every transition at tt and -0.187 to +0.202 LSB at ss_cold.

@@ -107,8 +107,11 @@ outside the transitions at -2, -1, +1 and +2, on the side of zero: in those
 cycles these four transitions lay more than 0.1 LSB nearer zero than ideal.
 The converter bench, converting single intervals from idle, placed the -1
 and +1 transitions 0.09 LSB nearer zero than ideal at tt (-18.51 and +18.43
-ps against an LSB of 20.30 ps), and `make linearity` (`doc/linearity.rst`)
-found the transistors' DNL spread wider than the model's at tt.
+ps against an LSB of 20.30 ps). `make linearity` (`doc/linearity.rst`,
+commit 79fb676) located all 63 transitions at tt and ss_cold: the
+transistors' DNL reads -0.12 to +0.12 LSB at tt against the model's -0.04 to
++0.06, and -0.16 to +0.22 LSB at ss_cold against -0.18 to +0.20, with the
+model within 0.20 LSB of every transition.
 
 ![Codes at tt](doc/codes_tt.png)
 
@@ -260,7 +263,7 @@ the whole of CI would take about 150 CPU-minutes.
 `make crossings` (outside CI) ran 12 converter commands and 5 array runs;
 its commands took 6.6 to 14.5 CPU-minutes each, 106 CPU-minutes in all.
 `make linearity` (outside CI) runs two commands of three searches each and
-took about 216 CPU-minutes and 45 minutes on 8 cores for commit d5d0919.
+took 221 CPU-minutes and 47 minutes on 8 cores for commit 79fb676.
 
 ## 7 Documents
 
