@@ -139,7 +139,10 @@ new conversion then races the old falling edges down the chain. The same
 sweep is met at tt and ff_cold. No fix is made yet. A unit pair with a faster
 inactive edge would cost LSB, which already misses its limit at ss, so the fix
 is left to the work on corners, and the function row stays pending with its
-figure.
+figure. Revision 2 gave the cell-input pairs and the Tm chains fast falling
+edges and slowed the MUTEX hand-over, and from the CI run of commit 7e89673
+on the conversions after +-5 ns come out exact at ss_hot, ss_cold and
+ff_cold.
 
 13 Decision point and code runs out of step
 ===========================================
