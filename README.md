@@ -244,7 +244,9 @@ up to a factor of 1.5 between runs on this machine: the metastable bench, whose
 code has not changed since commit 8a52df5, took 49.1 CPU-minutes here, 46.0 in
 the CI run of 8a52df5 and 38.1 in that of 14215f5, and those two runs did the
 same work in 167.8 and 134.3 CPU-minutes. At the speed of the run of 14215f5
-the whole of CI would take about 150 CPU-minutes.
+the whole of CI would take about 150 CPU-minutes. The CI run of commit 7369b06,
+whose code is that of 79fb676, ended SIGNOFF PASS on both configurations in
+196.0 CPU-minutes and 31.9 minutes.
 
 | Bench | Commands | CPU-minutes | Longest command |
 |---|---|---|---|
