@@ -14,8 +14,8 @@ from mtb.energy import EnergyError
 from mtb.wave import WaveformError
 
 CASES = Path(__file__).parent / "cases"
-ENERGY = CASES / "run_small" / "build" / "signoff" / "muntimebalance" / "spec" / "energy" / "tt" / "run002"
-SWEEP = CASES / "run_small" / "build" / "signoff" / "muntimebalance" / "spec" / "sweep" / "tt" / "sweep.csv"
+ENERGY = CASES / "run_small" / "ci_output" / "signoff" / "muntimebalance" / "spec" / "energy" / "tt" / "run002"
+SWEEP = CASES / "run_small" / "ci_output" / "signoff" / "muntimebalance" / "spec" / "sweep" / "tt" / "sweep.csv"
 PERIOD = 25e-9
 
 

@@ -23,7 +23,7 @@ def arguments(build, doc, *more):
 
 @pytest.fixture
 def build(tmp_path):
-    return Path(shutil.copytree(RUN / "build", tmp_path / "build"))
+    return Path(shutil.copytree(RUN / "ci_output", tmp_path / "build"))
 
 
 def test_whole_run(build, tmp_path):

@@ -30,7 +30,7 @@ def cells_by_row(build):
 
 @pytest.fixture
 def build(tmp_path):
-    return Path(shutil.copytree(RUN / "build", tmp_path / "build"))
+    return Path(shutil.copytree(RUN / "ci_output", tmp_path / "build"))
 
 
 # ------------------------------------------------------------------------------
