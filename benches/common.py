@@ -7,7 +7,7 @@ import sys
 import threading
 from pathlib import Path
 
-from mtb import capture, codes, liberty, netlist, spice, stimulus, transitions, wave
+from mtb import capture, codes, liberty, netlist, periodic, spice, stimulus, transitions, wave
 
 ROOT = Path.cwd()
 CELL = ROOT / "circuits" / "mtb_cell.spice"
@@ -17,28 +17,31 @@ VVP = LOGIC / "mtb_logic.vvp"
 LOGIC_NETLIST = LOGIC / "mtb_logic_cells.v"
 LOGIC_CELLS = ROOT / "build" / "flow" / "mtb_logic_routed.spice"
 
-EDGE       = 40e-12     # ramp of the PWL sources ahead of the kit drivers
-START      = 0.2e-9     # first edge of a single conversion
-RELEASE    = 0.05e-9    # reset release of the logic
-PERIOD     = 25e-9      # 40 MHz
-HIGH       = 12.5e-9    # 50 % duty
-STEP       = 10e-12     # largest time step
-CYCLE_STEP = 100e-12    # largest time step of the benches that run many cycles
+EDGE         = 40e-12   # ramp of the PWL sources ahead of the kit drivers
+START        = 0.2e-9   # first edge of a single conversion
+RELEASE      = 0.05e-9  # reset release of the logic
+PERIOD       = periodic.PERIOD
+HIGH         = 12.5e-9  # 50 % duty
+STEP         = 5e-12    # largest time step of single conversions, see below
+CYCLE_STEP   = 100e-12  # largest time step of the runs of many cycles
 CYCLE_RELTOL = 3e-4     # and their tolerance, for codes and charge only
-SETTLE     = 0.1e-9     # after valid rises, before the code is read
-RUN_LIMIT  = 10e-9      # longest single conversion run, ahead of the falling edges
-REVERSAL   = 60e-12     # logic ahead of the analog time, well under the completion delay
+SETTLE       = 0.1e-9   # after valid rises, before the code is read
+RUN_LIMIT    = 10e-9    # longest single conversion run, ahead of the falling edges
+REVERSAL     = 60e-12   # logic ahead of the analog time, well under the completion delay
+WARM_DT      = 10e-12   # interval of the cycle ahead of every single conversion
+
+# With a largest step of 10 ps the solver picks its steps from the edges, and
+# the residue at a latch moves in jumps of up to 1 ps between runs 0.01 ps
+# apart in dt (0.1 ps at trtol 1). At 5 ps the steps follow the limit, and
+# the residue is smooth and linear in dt, so searches close by secant and a
+# latch can be brought within 0.01 ps of its balance.
 
 # The secant between two runs reads their latch differences while both are
 # under this share of vdd, where the latch still amplifies linearly.
 LIMIT = 0.25
 
-# At reltol 1e-4 and trtol 7 the input residue of cell 1 moves by about
-# 0.7 ps between runs 0.02 ps apart, which is numerical noise.
-NOISE_LSB = 0.05
-
-# S and R meet cell 5 by identical paths, so dt = 0 leaves it balanced and
-# its decision to numerical noise. The first run of a search is offset.
+# S and R meet cell 5 by identical paths, so dt = 0 leaves it balanced. The
+# first run of a search is offset.
 FIRST_PROBE = 5e-12
 
 Q1 = [f"q1_{bit}" for bit in range(5, -1, -1)]
@@ -62,7 +65,7 @@ def main(function):
     try:
         function()
     except (spice.SimulationError, spice.SignoffError, wave.WaveformError, stimulus.StimulusError,
-            transitions.SearchError, liberty.LibertyError, netlist.NetlistError,
+            transitions.SearchError, liberty.LibertyError, netlist.NetlistError, periodic.StateError,
             ValueError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
@@ -71,11 +74,69 @@ def main(function):
 
 
 # ------------------------------------------------------------------------------
+# core cut below a cell
+# ------------------------------------------------------------------------------
+
+CELL_ZERO = ("xm0", "xbq1_0", "xbq2_0", "cw_g1_0", "cw_g2_0")
+
+
+def left_out(lowest):
+    """Instances of mtb_core below the lowest cell kept: cells E(lowest-1)
+    to E1, and E0's MUTEX with its buffers. The array and the wire loads on
+    every cell's inputs stay."""
+    if lowest == 0:
+        return ()
+    return tuple(f"xe{cell}" for cell in range(lowest - 1, 0, -1)) + CELL_ZERO
+
+
+def cut_core(lowest, folder):
+    """mtb_core without the cells below the lowest kept, written into the
+    bench's folder, and the nodes (as a bench deck names them) that it no
+    longer has. A run that stops once the lowest cell has decided never
+    reaches the cells below: its edges get there only through that cell's
+    Tm chains. The lowest cell's outputs still drive the whole array."""
+    removed = set(left_out(lowest))
+    if not removed:
+        return CORE, frozenset()
+    kept_lines, dropped_lines, current = [], [], None
+    for line in CORE.read_text().splitlines():
+        words = line.split()
+        if words and not line.startswith(("*", "+")):
+            current = words[0].lower()
+        (dropped_lines if current in removed else kept_lines).append(line)
+    dropped = {line.split()[0].lower() for line in dropped_lines if line.split() and line[0] not in "*+"}
+    if dropped != removed:
+        raise RuntimeError(f"{CORE}: instances {sorted(removed - dropped)} not found")
+
+    def nets(lines):
+        return {word for line in lines if line.split() and line[0] != "*"
+                for word in line.lstrip("+").split()[0 if line.startswith("+") else 1:]}
+    inner = nets(dropped_lines) - nets(kept_lines)
+    ports = {f"q{grant}_{cell}" for grant in (1, 2) for cell in range(lowest)}
+    gone = frozenset({f"xcore.{net}" for net in inner} | ports)
+    path = Path(folder) / f"mtb_core_from_e{lowest}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* mtb_core without the cells below E{lowest}, written by the bench\n"
+                    + "\n".join(kept_lines) + "\n")
+    return path, gone
+
+
+def in_core(node, lowest, gone):
+    """True when a node, as a bench deck names it, is in the core cut below
+    the lowest cell."""
+    return node not in gone and not any(node.startswith(f"xcore.{name}.") for name in left_out(lowest))
+
+
+# ------------------------------------------------------------------------------
 # decks and runs
 # ------------------------------------------------------------------------------
 
 class Bench:
-    def __init__(self, name):
+    """Decks and runs of one bench command. warm_lowest is the lowest cell of
+    the core whose 40 MHz cycle leaves the periodic state; a bench that never
+    runs a whole conversion leaves the cells below out of that cycle too."""
+
+    def __init__(self, name, warm_lowest=0):
         self.name = name
         self.signoff = spice.signoff_environment()
         self.vdd = self.signoff.vdd
@@ -84,21 +145,34 @@ class Bench:
         self.step = STEP
         self.reltol = None
         self.timing = None
-        self.lock = threading.Lock()
+        self.lock = threading.RLock()
         self.idle = {}
+        self.cores = {}
+        self.warm_lowest = warm_lowest
+        self.state = None
+        self.states = {}
+        self.first_cycle = None
 
     def logic_timing(self):
         if self.timing is None:
             self.timing = capture.capture_timing(capture.liberty_path(self.signoff.corner), LOGIC_NETLIST)
         return self.timing
 
-    def pin_loads(self):
-        """Capacitors that stand for the capture logic's input pins."""
+    def core(self, lowest):
+        with self.lock:
+            if lowest not in self.cores:
+                self.cores[lowest] = cut_core(lowest, self.folder / "cores")
+            return self.cores[lowest]
+
+    def pin_loads(self, lowest=0):
+        """Capacitors that stand for the capture logic's input pins, on the
+        grants that the core cut below the lowest cell still has."""
         timing = self.logic_timing()
+        _, gone = self.core(lowest)
         ports = ["q1_5", "q1_4", "q1_3", "q1_2", "q1_1", "q1_0", "q2_0", "s", "r"]
         nodes = Q1 + ["q2_0", "s_tap", "r_tap"]
         return "\n".join(f"cpin_{port:<6} {node:<6} 0  {timing.loads_pf[port] * 1e-12:.4e}"
-                         for port, node in zip(ports, nodes))
+                         for port, node in zip(ports, nodes) if node not in gone)
 
     def cosim_logic(self, release=RELEASE):
         """mtb_logic in Icarus. ngspice lowers the case of sim_args, so the
@@ -132,18 +206,22 @@ class Bench:
                           f"vrst_n  rst_n  0  pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {{vdd}})",
                           f"xlogic {ports} mtb_logic_routed"])
 
-    def deck(self, s_rises, r_rises, stop, saves, logic="", stages=(), settle=0.0, high=HIGH):
-        """A transient of the core. It ends at stop, or once each stage in
-        turn has seen one of its conditions hold and a further settle time
-        has passed."""
+    def deck(self, s_rises, r_rises, stop, saves, logic="", stages=(), settle=0.0, high=HIGH, lowest=0,
+             periodic_start=True):
+        """A transient of the core cut below the lowest cell. It ends at stop,
+        or once each stage in turn has seen one of its conditions hold and a
+        further settle time has passed. A stage is a list of conditions, or
+        a pair of conditions and the commands that come before it."""
         # ngspice cuts trtol from 7 to 1 in a deck with XSPICE devices, which
         # doubles the time points. xtrtol keeps 7, so that runs with and
         # without the co-simulated logic are held to the same tolerance.
         control = ["set wr_singlescale", "set wr_vecnames", "set xtrtol=7"]
         for number, stage in enumerate(stages):
+            conditions, commands = stage if isinstance(stage, tuple) else (stage, ())
             if number:
                 control.append("delete all")
-            control += [f"stop when {condition}" for condition in stage]
+            control += list(commands)
+            control += [f"stop when {condition}" for condition in conditions]
             control.append("run" if number == 0 else "resume")
         if not stages:
             control.append("run")
@@ -155,8 +233,8 @@ class Bench:
         control.append("wrdata wave.txt " + " ".join(
             node if node.startswith("i(") else f"v({node})" for node in saves))
         lines = [
-            *self.circuit(s_rises, r_rises, logic, high),
-            *self.start(logic),
+            *self.circuit(s_rises, r_rises, logic, high, lowest),
+            *self.start(logic, lowest, periodic_start),
             f".tran {self.step:.4e} {stop:.6e} 0 {self.step:.4e}",
             ".control",
             *control,
@@ -165,13 +243,14 @@ class Bench:
         ]
         return "\n".join(lines) + "\n"
 
-    def circuit(self, s_rises, r_rises, logic="", high=HIGH):
+    def circuit(self, s_rises, r_rises, logic="", high=HIGH, lowest=0):
+        core, _ = self.core(lowest)
         return [
             f"* {self.name} bench, {self.signoff.corner}",
             f".include {self.signoff.header}",
             f".include {self.signoff.netlist}",
             f".include {CELL}",
-            f".include {CORE}",
+            f".include {core}",
             "",
             "* supplies, the IP's own and the drivers'",
             "vdd_ip   vdd   0  {vdd}",
@@ -189,31 +268,32 @@ class Bench:
             "",
         ]
 
-    def start(self, logic):
-        """How a run finds its operating point. With the header's tolerance it
-        starts from the idle node sets. The benches that loosen the tolerance
-        for many cycles go straight to gmin stepping instead: with node sets
-        at 3e-4 a sweep search run at ss_hot stopped on a time step too small
-        after its first pause."""
+    def start(self, logic, lowest=0, periodic_start=True):
+        """How a run finds its operating point. A single conversion starts
+        from the periodic state. The benches that run many cycles with a
+        looser tolerance start idle and go straight to gmin stepping: with
+        node sets at 3e-4 a sweep search run at ss_hot stopped on a time step
+        too small after its first pause."""
         if self.reltol:
             return [".option noopiter", f".option reltol={self.reltol:g}"]
-        return [f".include {self.nodesets(logic)}"]
+        if periodic_start:
+            return [f".include {self.periodic(lowest)}"]
+        return [f".include {self.nodesets(logic, lowest)}"]
 
-    def nodesets(self, logic):
-        """Node sets at the idle operating point, which every run of this
-        bench starts from. It is solved once by gmin stepping, and Newton
-        then starts next to it in each run, which saves a third of a short
-        run. The logic in kit cells is a circuit of its own; the
+    def nodesets(self, logic, lowest=0):
+        """Node sets at the idle operating point. It is solved once by gmin
+        stepping, and Newton then starts next to it, which saves a third of
+        a short run. The logic in kit cells is a circuit of its own; the
         co-simulated logic and the pin loads do not move the analog one."""
-        kind = "cells" if LOGIC_CELLS.name in logic else "core"
+        kind = ("cells" if LOGIC_CELLS.name in logic else "core", lowest)
         with self.lock:
             if kind not in self.idle:
-                self.idle[kind] = self.solve_idle(kind, logic if kind == "cells" else "")
+                self.idle[kind] = self.solve_idle(kind, logic if kind[0] == "cells" else "", lowest)
             return self.idle[kind]
 
-    def solve_idle(self, kind, logic):
-        folder = self.folder / f"idle_{kind}"
-        deck = "\n".join([*self.circuit([], [], logic),
+    def solve_idle(self, kind, logic, lowest):
+        folder = self.folder / f"idle_{kind[0]}_e{lowest}"
+        deck = "\n".join([*self.circuit([], [], logic, lowest=lowest),
                           ".option noopiter",
                           ".control", "op", "set width=1000", "print all > idle.txt", ".endc", ".end"]) + "\n"
         spice.run_deck(deck, folder, "deck")
@@ -221,6 +301,61 @@ class Bench:
         path = folder / "nodesets.inc"
         path.write_text("".join(f".nodeset v({node})={value:.6g}\n" for node, value in voltages.items()))
         return path
+
+    def periodic(self, lowest=0):
+        """.ic lines of the periodic state for the core cut below the lowest
+        cell: one 40 MHz cycle at dt = WARM_DT from the idle, run once for
+        this bench to the moment at which the next cycle would start, then
+        cut to the nodes of that core."""
+        with self.lock:
+            if self.state is None:
+                self.state = self.warm_up()
+            if lowest not in self.states:
+                if lowest < self.warm_lowest:
+                    raise RuntimeError(f"the periodic state covers cells down to E{self.warm_lowest}, "
+                                       f"not E{lowest}")
+                _, gone = self.cores.get(lowest) or cut_core(lowest, self.folder / "cores")
+                path = self.folder / "periodic" / f"state_from_e{lowest}.inc"
+                periodic.write_ic(self.state, path, f"periodic state of the core from E{lowest}",
+                                  keep=lambda node: in_core(node, lowest, gone))
+                self.states[lowest] = path
+            return self.states[lowest]
+
+    def warm_up(self, record=False):
+        """State at the end of one cycle. With record, the whole cycle is kept
+        (binary) for the rail excursion and the first cycle's Tm."""
+        lowest = self.warm_lowest
+        folder = self.folder / "periodic"
+        logic = self.pin_loads(lowest)
+        tstart = 0.0 if record else PERIOD - 0.1e-9
+        deck = "\n".join([
+            *self.circuit([START], [START + WARM_DT], logic, lowest=lowest),
+            f".include {self.nodesets(logic, lowest)}",
+            f".tran {STEP:.4e} {PERIOD:.6e} {tstart:.6e} {CYCLE_STEP:.4e}",
+            ".control",
+            "set xtrtol=7",
+            "run",
+            f"set filetype={'binary' if record else 'ascii'}",
+            "write state.raw",
+            ".endc",
+            ".end"]) + "\n"
+        spice.run_deck(deck, folder, "deck")
+        names, values = periodic.read_raw(folder / "state.raw")
+        if values[-1, 0] < PERIOD * (1 - 1e-9):
+            raise periodic.StateError(f"{folder / 'state.raw'}: the cycle ended at {values[-1, 0]:.6g} s")
+        if record:
+            self.first_cycle = (names, values)
+        return periodic.final_state(names, values)
+
+    def record_cycle(self):
+        """The periodic state from a cycle kept whole, returned as (names,
+        values). It must come before any run that starts from the state."""
+        with self.lock:
+            if self.state is not None:
+                raise RuntimeError("the periodic state was taken before the cycle was recorded")
+            self.state = self.warm_up(record=True)
+            (self.folder / "periodic" / "state.raw").unlink()
+            return self.first_cycle
 
     def run(self, deck, columns=()):
         with self.lock:
@@ -255,24 +390,36 @@ def code_at(record, time, vdd):
 # ------------------------------------------------------------------------------
 
 class Conversion:
-    """One conversion of the core, stopped once a cell has decided or run to
-    completion with the co-simulated logic."""
+    """One conversion of the core from the periodic state. A short run
+    (until a cell) takes the core cut below that cell and stops once it has
+    decided. A final run goes to completion with the co-simulated logic."""
 
     SAVES = (["s", "r"] + Q1 + Q2 + list(LINE[:2])
              + [node for cell in CELLS for node in mutex_inputs(cell)]
              + [f"{latch(cell)}.{node}" for cell in CELLS for node in ("n1", "n2")])
 
-    def __init__(self, bench, dt, until=None):
+    def __init__(self, bench, dt, until=None, extra_saves=(), probe=None, through=None):
+        """A probe of a cell is a final run's deck stopped once that cell has
+        decided, so that it takes the same steps as the final runs up to
+        there. A short run goes on through a further node's rise where one
+        is given."""
         self.bench = bench
         self.dt = float(dt)
-        self.full = until is None
+        self.full = until is None and probe is None
+        self.lowest = 0 if until is None else until
+        if probe is not None and until is not None:
+            raise ValueError("a probe takes the whole core")
         vdd = bench.vdd
         s_rise, r_rise = START + max(0.0, -self.dt), START + max(0.0, self.dt)
         stop = START + abs(self.dt) + RUN_LIMIT
-        logic = bench.pin_loads()
-        saves = self.SAVES
+        logic = bench.pin_loads(self.lowest)
+        _, gone = bench.core(self.lowest)
+        saves = [node for node in list(self.SAVES) + list(extra_saves) if in_core(node, self.lowest, gone)]
         level = f"{vdd / 2:.4g}"
-        if self.full:
+        if probe is not None:
+            logic += "\n" + bench.cosim_logic()
+            stages, settle = [[f"v(q1_{probe}) > {level}", f"v(q2_{probe}) > {level}"]], 0.0
+        elif self.full:
             logic += "\n" + bench.cosim_logic()
             saves = saves + ["valid"] + CODE
             stages, settle = [[f"v(valid) > {level}"]], SETTLE
@@ -280,21 +427,26 @@ class Conversion:
             # both inputs of the cell, then its grant
             stages = [[f"v({node}) > {level}"] for node in mutex_inputs(until)]
             stages.append([f"v(q1_{until}) > {level}", f"v(q2_{until}) > {level}"])
+            if through is not None:
+                stages.append([f"v({through}) > {level}"])
             settle = 0.0
-        self.record = bench.run(bench.deck([s_rise], [r_rise], stop, saves, logic=logic,
-                                           stages=stages, settle=settle))
+        self.record = bench.run(bench.deck([s_rise], [r_rise], stop, saves, logic=logic, stages=stages,
+                                           settle=settle, lowest=self.lowest))
 
     def rise(self, node):
         return edge(self.record, node, self.bench.vdd / 2)
 
     def reached(self, node):
-        return len(wave.crossings(self.record, f"v({node})", self.bench.vdd / 2, "rise")) > 0
+        return f"v({node})" in self.record and len(wave.crossings(self.record, f"v({node})",
+                                                                  self.bench.vdd / 2, "rise")) > 0
 
     def first_edge(self):
         return min(self.rise("s"), self.rise("r"))
 
     def side(self, cell):
         """+1 when the cell granted trace a (q1), -1 for trace b."""
+        if f"v(q1_{cell})" not in self.record:
+            raise wave.WaveformError(f"{self.record.path}: cell {cell} is not in this run's core")
         times = [wave.crossings(self.record, f"v(q{grant}_{cell})", self.bench.vdd / 2, "rise")
                  for grant in (1, 2)]
         if not len(times[0]) and not len(times[1]):
@@ -317,6 +469,12 @@ class Conversion:
         kept = self.record.time >= later
         difference = self.record[f"v({latch(cell)}.n2)"] - self.record[f"v({latch(cell)}.n1)"]
         return self.record.time[kept] - later, slope * difference[kept]
+
+    def resolution(self, cell):
+        """Time from the cell's later input to its grant."""
+        later = max(self.rise(node) for node in mutex_inputs(cell))
+        grant = "q1" if self.side(cell) > 0 else "q2"
+        return self.rise(f"{grant}_{cell}") - later
 
     def code(self):
         if not self.full:
@@ -362,15 +520,17 @@ class Searches:
         self.lsb = None
         self.completions = []
         self.conversions = []
+        self.lock = threading.Lock()
 
     def take(self, conversion):
-        for k, value in conversion.estimates().items():
-            self.estimate.setdefault(k, value)
-        if self.lsb is None and conversion.reached(LINE[1]):
-            self.lsb = conversion.line_lsb()
-        if conversion.full:
-            self.completions.append(conversion.completion())
-        self.conversions.append(conversion)
+        with self.lock:
+            for k, value in conversion.estimates().items():
+                self.estimate.setdefault(k, value)
+            if self.lsb is None and conversion.reached(LINE[1]):
+                self.lsb = conversion.line_lsb()
+            if conversion.full:
+                self.completions.append(conversion.completion())
+            self.conversions.append(conversion)
 
     def estimate_all(self, wanted, max_runs=4):
         """Runs until every wanted transition has an estimate. Later runs sit
@@ -436,21 +596,19 @@ class Searches:
         return run
 
     def locate(self, k, half_lsb=0.025, probe_lsb=0.05, max_runs=10, logic=True, confirm=True, seeds=(),
-               trust=6):
+               trust=6, all_final=False):
         """Transition to 2 half_lsb. The final pair carries the logic unless
         logic is off, and its codes confirm the transition unless confirm is
         off."""
-        located = transitions.locate(self.trial(k, logic=logic), self.estimate[k], half_lsb * self.lsb,
-                                     max_runs, first_step=probe_lsb * self.lsb, limit=LIMIT * self.bench.vdd,
-                                     seeds=seeds, trust=trust)
+        limit = LIMIT * self.bench.vdd
+        located = transitions.locate(self.trial(k, logic=logic, all_final=all_final), self.estimate[k],
+                                     half_lsb * self.lsb, max_runs, first_step=probe_lsb * self.lsb,
+                                     limit=limit, seeds=seeds, trust=trust)
         if logic and confirm:
             transitions.confirm(located, k)
-        return located
 
-    def decision(self, k, half, probe_lsb=0.05, max_runs=10, all_final=False):
-        """Decision point of a cell to 2 half, between two final runs. With
-        all_final, the search bisects within NOISE_LSB, where the simulated
-        decisions of cells 1 and 0 flip back and forth."""
-        return transitions.locate(self.trial(k, all_final=all_final), self.estimate[k], half, max_runs,
-                                  first_step=probe_lsb * self.lsb, limit=LIMIT * self.bench.vdd,
-                                  noise=NOISE_LSB * self.lsb if all_final else 0.0)
+        # within the final pair, the secant of its latch differences
+        inside = transitions.secant(located.below, located.above, limit)
+        if inside is not None and located.below.dt <= inside <= located.above.dt:
+            located.point = inside
+        return located

@@ -2,59 +2,159 @@
 # metastable.py    codes next to the sign and LSB-cell decisions
 # ------------------------------------------------------------------------------
 
+import math
+
+import numpy as np
+
 from mtb import codes, spice, transitions
 
-from .common import Bench, Conversion, Searches, main
+from .common import LIMIT, Bench, Conversion, Searches, main
 
-# cell and the transition that it decides
-DECISIONS = [(5, 0), (1, 2), (0, 1)]
-HALF = 0.01e-12         # the final pair of each search is the 0.01 ps points
-FAR = 1e-12             # the farthest input judged on each side
-MAX_RUNS = 14           # per decision search, final pair included
+# cell, the transition that it decides, and the cell after it
+DECISIONS = [(5, 0, 4), (1, 2, 0), (0, 1, None)]
+SEPARATIONS = [1e-12, 0.3e-12, 0.1e-12, 0.03e-12, 0.01e-12]
+PROBE_LSB   = 0.1       # the two probes either side of the estimate
+REACH       = 2.0       # a run counts when the latch sat within this many times its separation
+RETRIES     = 4         # runs again where the latch was not reached, per decision
+
+
+def balance(bench, cell, k, estimate, lsb):
+    """The input interval at which the cell's latch is balanced, from two
+    probes on the final runs' deck: by the secant of their latch
+    differences, or past both where they decided the same way."""
+    slope = transitions.residue_slope(transitions.deciding_cell(k)[1])
+    trials = []
+    for side in (-1, 1):
+        probe = Conversion(bench, estimate + side * PROBE_LSB * lsb, probe=cell)
+        trials.append(transitions.Trial(probe.dt, probe.side(cell) == slope, spread=probe.spread(cell, slope)))
+    low, high = trials
+    limit = LIMIT * bench.vdd
+    if not low.above and high.above:
+        found = transitions.secant(low, high, limit)
+    elif low.above:
+        found = transitions.extrapolate(low, high, limit)
+    else:
+        found = transitions.extrapolate(high, low, limit)
+    if found is None:
+        raise transitions.SearchError(f"M{cell}: probes at {low.dt:.6g} and {high.dt:.6g} s give no balance")
+    return found
+
+
+def fit(runs, cell, slope):
+    """Balance point z, intercept and time constant tau of the latch's
+    resolution law t = a - tau ln|dt - z| over runs on both sides of z, by
+    least squares, z searched between the nearest runs that decided apart."""
+    below = [run.dt for run in runs if run.side(cell) != slope]
+    above = [run.dt for run in runs if run.side(cell) == slope]
+    if not below or not above or max(below) >= min(above):
+        raise transitions.SearchError(f"M{cell}: the runs do not decide in the order of their intervals")
+    times = np.array([run.resolution(cell) for run in runs])
+    dts = np.array([run.dt for run in runs])
+
+    def residual(z):
+        design = np.column_stack([np.ones_like(dts), -np.log(np.abs(dts - z))])
+        solution, *_ = np.linalg.lstsq(design, times, rcond=None)
+        return float(np.sum((design @ solution - times) ** 2)), solution
+
+    low, high = max(below), min(above)
+    for _ in range(3):
+        grid = np.linspace(low, high, 41)[1:-1]
+        best = min(grid, key=lambda z: residual(z)[0])
+        width = (high - low) / 40
+        low, high = max(low, best - width), min(high, best + width)
+    _, (intercept, tau) = residual(best)
+    if not tau > 0:
+        raise transitions.SearchError(f"M{cell}: the resolution times give no time constant")
+    return float(best), float(intercept), float(tau)
+
+
+def judge(bench, cell, k, estimate):
+    """Final runs either side of the balance point. The runs at 1, 0.3 and
+    0.1 ps go either side of the probes' estimate; the fit of their
+    resolution times places the runs at 0.03 and 0.01 ps, and every run
+    places it again. A run counts at its separation s when it decided on its
+    side and its resolution time exceeds that of the 1 ps run on its side by
+    at least tau ln(1 ps / (REACH s)); one that does not is run again at the
+    latest balance point, within RETRIES runs."""
+    slope = transitions.residue_slope(transitions.deciding_cell(k)[1])
+    runs = {}
+
+    def convert(side, separation, centre):
+        run = Conversion(bench, centre + side * separation)
+        runs[side, separation] = run
+
+    for separation in SEPARATIONS[:3]:
+        for side in (-1, 1):
+            convert(side, separation, estimate)
+    point, _, tau = fit(runs.values(), cell, slope)
+    for separation in SEPARATIONS[3:]:
+        for side in (-1, 1):
+            convert(side, separation, point)
+
+    def reached(side, separation):
+        extra = runs[side, separation].resolution(cell) - runs[side, SEPARATIONS[0]].resolution(cell)
+        return SEPARATIONS[0] * math.exp(-extra / tau)
+
+    def counts(side, separation):
+        return runs[side, separation].side(cell) == side * slope and reached(side, separation) <= REACH * separation
+
+    retries = 0
+    while True:
+        point, _, tau = fit(runs.values(), cell, slope)
+        missed = [key for key in runs if key[1] < SEPARATIONS[0] and not counts(*key)]
+        if not missed:
+            return runs, point, tau, reached, retries
+        if retries >= RETRIES:
+            side, separation = missed[0]
+            raise transitions.SearchError(
+                f"M{cell}: the run for {side * separation * 1e12:+.3f} ps reached "
+                f"{reached(side, separation) * 1e12:.4f} ps at {runs[side, separation].dt - point:+.4g} s "
+                f"from the balance, after {RETRIES} runs again")
+        retries += 1
+        convert(*missed[0], point)
 
 
 def main_bench():
     bench = Bench("metastable")
     searches = Searches(bench)
-    searches.estimate_all([-16, 16] + [k for _, k in DECISIONS])
+    searches.estimate_all([-16, 16, 0])
 
-    # This bench's own LSB, from the ±16 transitions estimated by the
+    # This bench's own LSB, from the +-16 transitions estimated by the
     # residue at cell 4's inputs; the converter bench locates and confirms
     # them.
-    ends = {k: searches.estimate[k] for k in (-16, 16)}
-    lsb = (ends[16] - ends[-16]) / 32
+    lsb = (searches.estimate[16] - searches.estimate[-16]) / 32
     if not lsb > 0:
         raise ValueError(f"LSB {lsb:.4g} is not positive")
 
     zero = None
-    for cell, k in DECISIONS:
-        # A run that stops at cells 1 and 0 costs almost a whole conversion,
-        # so their searches run to completion and every run is judged. Their
-        # first runs sit 0.025 LSB either side, where they can stand for the
-        # 1 ps points.
-        located = searches.decision(k, HALF, probe_lsb=0.025 if cell < 5 else 0.05, max_runs=MAX_RUNS,
-                                    all_final=cell < 5)
-        point = located.point
+    for cell, k, after in DECISIONS:
+        estimate = searches.estimate[0] if zero is None else zero + k * lsb
+        runs, point, tau, reached, retries = judge(bench, cell, k, balance(bench, cell, k, estimate, lsb))
         if k == 0:
             zero = point
         ideal = transitions.ideal_transition(k, zero, lsb)
 
-        # the final pair, every final run from 0.01 to 1 ps either side, and
-        # one at 1 ps on a side that has none beyond half of it
-        judged = {round(t.dt, 19): t.code for t in located.trials
-                  if t.final and HALF * (1 - 1e-6) <= abs(t.dt - point) <= FAR * (1 + 1e-9)}
-        judged.update({round(t.dt, 19): t.code for t in (located.below, located.above)})
-        for side in (-1, 1):
-            if not any(side * (dt - point) >= FAR / 2 for dt in judged):
-                judged[round(point + side * FAR, 19)] = Conversion(bench, point + side * FAR).code()
-
-        for dt, code in sorted(judged.items()):
-            spice.print_figure("code_error_lsb", code - codes.metastable_ideal_code(dt, ideal, k))
+        lines = []
+        for (side, separation), run in sorted(runs.items(), key=lambda item: item[1].dt):
+            code = run.code()
+            spice.print_figure("code_error_lsb", code - codes.metastable_ideal_code(run.dt, ideal, k))
+            spice.print_figure("reach_ratio", reached(side, separation) / separation)
+            shift = ""
+            if after is not None:
+                # the residue at the next latch, less what the interval
+                # itself moved it by against the 1 ps run on this side
+                reference = runs[side, SEPARATIONS[0]]
+                grants = tuple(1 if run.side(cell) > 0 else 0 for cell in range(5, after, -1))
+                expected = transitions.residue_slope(grants) * (run.dt - reference.dt)
+                moved = run.residue(after) - reference.residue(after) - expected
+                shift = f", residue at M{after} {moved * 1e12:+.3f} ps off the 1 ps run's"
+            lines.append(f"{side * separation * 1e12:+.2f} ps: code {code}, reached "
+                         f"{reached(side, separation) * 1e12:.4f} ps, resolved in "
+                         f"{run.resolution(cell) * 1e12:.1f} ps{shift}")
         if k != 0:
             spice.print_figure("decision_error_lsb", (point - ideal) / lsb)
-        print(f"M{cell}: decision {point * 1e12:.3f} ps, ideal transition {ideal * 1e12:.3f} ps; "
-              + ", ".join(f"{(dt - point) * 1e12:+.3f} ps code {code}" for dt, code in sorted(judged.items())),
-              flush=True)
+        print(f"M{cell}: balance {point * 1e12:.4f} ps, ideal transition {ideal * 1e12:.3f} ps, tau "
+              f"{tau * 1e12:.1f} ps, {retries} runs again\n  " + "\n  ".join(lines), flush=True)
 
     spice.print_figure("lsb_ps", lsb * 1e12)
     print(f"{bench.runs} runs", flush=True)

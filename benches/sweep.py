@@ -8,7 +8,7 @@ import numpy as np
 
 from mtb import codes, spice, stimulus, wave
 
-from .common import CYCLE_STEP, PERIOD, START, Bench, Searches, code_at, main
+from .common import CYCLE_RELTOL, CYCLE_STEP, HIGH, PERIOD, START, Bench, Searches, code_at, main
 
 # Each in-range point is (code, fraction of an LSB above its transition).
 # The cycle after each point beyond the range must still convert.
@@ -27,12 +27,33 @@ ADJACENT = [((11, 0.5), (12, 0.5)), ((-8, 0.5), (-7, 0.5)), ((29, 0.5), (30, 0.5
 START_CYCLES = START + 2e-9
 READ_BEFORE  = 0.3e-9   # code read this long before the next cycle's first edge
 
+# Relaxation and idle run at the energy bench's looser tolerance: from just
+# after a cycle's later falling edge to shortly before the next first edge.
+LOOSE_AFTER  = 0.2e-9
+TIGHT_BEFORE = 1e-9
+TIGHT_RELTOL = 1e-4     # the header's, for the conversions
+
 
 def interval(point, zero, lsb):
     kind, value = point
     if kind == "ns":
         return value * 1e-9
     return zero + (kind + value) * lsb
+
+
+def relaxations(dts, start):
+    """Stages of a transient that loosen the tolerance from just after each
+    cycle's later falling edge to shortly before the next cycle's first
+    rising edge, and tighten it again for the conversion."""
+    stages = []
+    for number, dt in enumerate(dts[:-1]):
+        base = start + number * PERIOD
+        loose = base + abs(dt) + HIGH + LOOSE_AFTER
+        tight = base + PERIOD - TIGHT_BEFORE
+        stages.append(([f"time > {loose:.6e}"], [f"option reltol={TIGHT_RELTOL:g}"] if number else []))
+        stages.append(([f"time > {tight:.6e}"], [f"option reltol={CYCLE_RELTOL:g}"]))
+    stages.append(([f"time > {start + len(dts) * PERIOD:.6e}"], [f"option reltol={TIGHT_RELTOL:g}"]))
+    return stages
 
 
 def cycles(bench, points, zero, lsb, logic):
@@ -44,7 +65,8 @@ def cycles(bench, points, zero, lsb, logic):
     reads = [START_CYCLES + n * PERIOD - READ_BEFORE for n in range(1, len(dts))] + [stop - READ_BEFORE]
 
     saves = ["valid"] + [f"code_{bit}" for bit in range(5, -1, -1)]
-    record = bench.run(bench.deck(s_rises, r_rises, stop, saves, logic=logic))
+    record = bench.run(bench.deck(s_rises, r_rises, stop, saves, logic=logic,
+                                  stages=relaxations(dts, START_CYCLES)))
     if record.time[-1] < stop * (1 - 1e-9):
         raise wave.WaveformError(f"{record.path}: the run ended at {record.time[-1]:.6g} s, before {stop:.6g} s")
     return dts, [code_at(record, time, bench.vdd) for time in reads]

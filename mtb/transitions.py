@@ -99,15 +99,36 @@ def secant(low, high, limit, low_weight=1.0, high_weight=1.0):
     return low.dt + share * (high.dt - low.dt)
 
 
+def extrapolate(near, far, limit):
+    """Zero of the latch difference beyond two runs that decided the same
+    way, the nearer one first, at the latest time at which both still grow
+    from their inputs (under the limit). None where the two do not give a
+    zero beyond the nearer run."""
+    if near.spread is None or far.spread is None or near.above != far.above:
+        return None
+    tau, difference = (np.asarray(array, dtype=float) for array in near.spread)
+    other = np.interp(tau, *(np.asarray(array, dtype=float) for array in far.spread),
+                      left=np.nan, right=np.nan)
+    sign = 1 if near.above else -1
+    usable = ((sign * difference > 0) & (sign * other > sign * difference)
+              & (np.abs(difference) < limit) & (np.abs(other) < limit))
+    if not np.any(usable):
+        return None
+    index = np.nonzero(usable)[0][-1]
+    return near.dt - difference[index] * (far.dt - near.dt) / (other[index] - difference[index])
+
+
 def locate(run, estimate, half, max_runs, first_step=None, limit=None, seeds=(), noise=0.0, trust=6):
     """Brackets a transition between two final runs at most 2 half apart,
     one on each side. With a first step, short runs (run(dt, False)) either
     side of the estimate come first, except on a side that a seed run within
     eight steps of the estimate already covers. Short runs narrow the bracket
-    whenever the final pair does not straddle the transition: outward in
+    whenever the final pair does not straddle the transition: outward to the
+    zero that the latch differences of the two nearest runs give, or in
     doubling steps, then by the secant of the latch difference where a limit
     is given, else by bisection. The final pair goes to a secant once the
-    bracket is at most trust half widths wide, and to the bracket's middle
+    bracket is at most trust half widths wide or the secant lies within half
+    a width of one of its ends, and to the bracket's middle
     once it is at most 2 half wide. A bracket of two final runs at most 2
     half wide is the result itself. Inside the noise width, where simulated
     decisions flip back and forth, bisection takes over from the secant."""
@@ -115,6 +136,7 @@ def locate(run, estimate, half, max_runs, first_step=None, limit=None, seeds=(),
         raise SearchError(f"half width {half} and {max_runs} runs leave no search")
     trials = list(seeds)
     step = first_step or 4 * half
+    overshoot = 2 * half
 
     def trial(dt, final):
         if len(trials) - len(seeds) >= max_runs:
@@ -143,6 +165,28 @@ def locate(run, estimate, half, max_runs, first_step=None, limit=None, seeds=(),
             return None, ordered[0]
         return ordered[-1], None
 
+    def beyond(below, above):
+        """A run past the nearest one where every run so far decided the same
+        way: past the zero that the latch differences of the two nearest runs
+        give, where a limit is given and that zero lies within eight first
+        steps, else outward in doubling steps. The run goes beyond the zero
+        by a quarter of a width, doubled each time that it falls short again, since
+        a bent latch difference leads the extrapolation in from one side."""
+        nonlocal step, overshoot
+        nearest = below or above
+        sign = 1 if above is None else -1
+        if limit:
+            same = sorted((t for t in trials if t.above == nearest.above and t.spread is not None),
+                          key=lambda t: -sign * t.dt)
+            if len(same) >= 2 and same[0] is nearest:
+                probe = extrapolate(same[0], same[1], limit)
+                if probe is not None and 0 < sign * (probe - nearest.dt) <= 8 * (first_step or 4 * half):
+                    overshoot *= 2
+                    return probe + sign * overshoot / 8
+        probe = nearest.dt + sign * step
+        step *= 2
+        return probe
+
     def narrow():
         nonlocal step
         weight = {}         # Illinois weights of bracket ends kept twice
@@ -154,19 +198,18 @@ def locate(run, estimate, half, max_runs, first_step=None, limit=None, seeds=(),
                     raise _Bracketed(below, above)
                 return 0.5 * (below.dt + above.dt)
             by_secant = False
-            if below is None:
-                probe = above.dt - step
-                step *= 2
-            elif above is None:
-                probe = below.dt + step
-                step *= 2
+            if below is None or above is None:
+                probe = beyond(below, above)
             else:
                 probe = None
                 if limit and above.dt - below.dt > noise:
                     probe = secant(below, above, limit, weight.get(id(below), 1.0), weight.get(id(above), 1.0))
+                # A secant within half a width of a bracket end is close
+                # enough for the final pair, which then reaches past that end.
+                if probe is not None and below.dt <= probe <= above.dt and (
+                        above.dt - below.dt <= trust * half or min(probe - below.dt, above.dt - probe) <= half):
+                    return probe
                 if probe is not None and below.dt < probe < above.dt:
-                    if above.dt - below.dt <= trust * half:
-                        return probe
                     by_secant = True
                 else:
                     probe = 0.5 * (below.dt + above.dt)
