@@ -106,13 +106,13 @@ class Bench:
         timing = self.logic_timing()
         inputs = ["rst_n", "r_tap", "s_tap", "q2_0"] + Q1
         digital_in = " ".join(f"d_{node}" for node in inputs)
-        digital_out = "d_valid " + " ".join(f"d_{name}" for name in CODE)
+        digital_out = "d_done d_valid " + " ".join(f"d_{name}" for name in CODE)
         return "\n".join([
             f"vrst_n  rst_n  0  pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {{vdd}})",
             f"cpin_rst_n rst_n 0  {timing.loads_pf['rst_n'] * 1e-12:.4e}",
             f"abridge_in  [{' '.join(inputs)}] [{digital_in}] logic_in",
             f"alogic      [{digital_in}] [{digital_out}] logic_model",
-            f"abridge_out [{digital_out}] [valid {' '.join(CODE)}] logic_out",
+            f"abridge_out [{digital_out}] [done valid {' '.join(CODE)}] logic_out",
             ".model logic_in    adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
             f'.model logic_model d_cosim simulation="ivlng" delay=1p '
             f'sim_args=["./logic.vvp" "+completion_delay_ns={timing.delay_ns:.4f}"]',
@@ -127,7 +127,7 @@ class Bench:
         listed = set(re.findall(r"^\.subckt\s+(\S+)", self.signoff.netlist.read_text(), re.MULTILINE | re.IGNORECASE))
         if used - listed:
             raise RuntimeError(f"cells of {LOGIC_CELLS.name} missing from the bench's cell list: {' '.join(sorted(used - listed))}")
-        ports = " ".join(Q1) + " q2_0 s_tap r_tap rst_n " + " ".join(CODE) + " valid vdd 0"
+        ports = " ".join(Q1) + " q2_0 s_tap r_tap rst_n " + " ".join(CODE) + " valid done vdd 0"
         return "\n".join([f".include {LOGIC_CELLS}",
                           f"vrst_n  rst_n  0  pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {{vdd}})",
                           f"xlogic {ports} mtb_logic_routed"])

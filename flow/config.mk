@@ -34,9 +34,10 @@ export MAKE_TRACKS        = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL      = $(FLOW_DIR)/fastroute.tcl
 export FILL_CELLS         = sg13g2_fill_1 sg13g2_fill_2
 
-# Delay cell
-# repair_design and repair_timing may remove or resize the delay cell, so it
-# is marked dont_touch after synthesis. global_connect skips dont_touch cells
+# Kept cells
+# repair_design and repair_timing may remove or resize the delay cells and
+# the gate that forms done, so the cells in kept_cells.tcl are marked
+# dont_touch after synthesis. global_connect skips dont_touch cells
 # (ODB-0383), so the mark is lifted while the grid is built.
 export POST_SYNTH_TCL     = $(FLOW_DIR)/dont_touch.tcl
 export PRE_PDN_TCL        = $(FLOW_DIR)/pdn_release.tcl

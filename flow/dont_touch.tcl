@@ -1,8 +1,12 @@
 #-------------------------------------------------------------------------------
-# dont_touch.tcl    keeps the completion delay cell
+# dont_touch.tcl    keeps the delay cells and the done gate
 #-------------------------------------------------------------------------------
-set delay_cell [get_cells completion_delay]
-if {[llength $delay_cell] != 1} {
-    error "completion_delay is missing from the netlist"
+source [file join [file dirname [info script]] kept_cells.tcl]
+
+foreach name $kept_cells {
+    set kept_cell [get_cells $name]
+    if {[llength $kept_cell] != 1} {
+        error "$name is missing from the netlist"
+    }
+    set_dont_touch $kept_cell
 }
-set_dont_touch $delay_cell

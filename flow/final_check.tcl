@@ -1,16 +1,20 @@
 #-------------------------------------------------------------------------------
-# final_check.tcl    delay cell present, kept and supplied
+# final_check.tcl    kept cells present, marked and supplied
 #-------------------------------------------------------------------------------
-set delay_cell [[ord::get_db_block] findInst completion_delay]
-if {$delay_cell eq "NULL"} {
-    error "completion_delay is missing from the routed design"
-}
-if {![$delay_cell isDoNotTouch]} {
-    error "completion_delay has lost its dont_touch mark"
-}
-foreach pin {VDD VSS} {
-    set net [[$delay_cell findITerm $pin] getNet]
-    if {$net eq "NULL" || [$net getName] ne $pin} {
-        error "completion_delay/$pin is not on the $pin net"
+source [file join [file dirname [info script]] kept_cells.tcl]
+
+foreach name $kept_cells {
+    set kept_cell [[ord::get_db_block] findInst $name]
+    if {$kept_cell eq "NULL"} {
+        error "$name is missing from the routed design"
+    }
+    if {![$kept_cell isDoNotTouch]} {
+        error "$name has lost its dont_touch mark"
+    }
+    foreach pin {VDD VSS} {
+        set net [[$kept_cell findITerm $pin] getNet]
+        if {$net eq "NULL" || [$net getName] ne $pin} {
+            error "$name/$pin is not on the $pin net"
+        }
     }
 }

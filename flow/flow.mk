@@ -11,7 +11,7 @@ FLOW_WORK    := $(abspath $(BUILD)/flow)
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/mtb_logic/base
 FLOW_DONE    := $(FLOW_WORK)/routed
 FLOW_NETLIST := $(FLOW_WORK)/mtb_logic_routed.spice
-FLOW_SOURCES := logic/mtb_logic.sv flow/config.mk flow/flow.mk flow/mtb_logic.sdc flow/dont_touch.tcl \
+FLOW_SOURCES := logic/mtb_logic.sv flow/config.mk flow/flow.mk flow/mtb_logic.sdc flow/kept_cells.tcl flow/dont_touch.tcl \
                 flow/pdn_release.tcl flow/final_check.tcl flow/make_tracks.tcl flow/fastroute.tcl
 STDCELL      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
@@ -41,13 +41,13 @@ $(FLOW_WORK)/mtb_logic_routed.json: $(FLOW_DONE)
 	    read_liberty -lib $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib; \
 	    read_verilog $(FLOW_RESULTS)/6_final.v; \
 	    hierarchy -check -top mtb_logic; \
-	    select -assert-count 1 t:sg13g2_dlygate4sd3_1; \
+	    select -assert-count 5 t:sg13g2_dlygate4sd3_1; \
 	    write_json $@"
 
 $(FLOW_NETLIST): $(FLOW_WORK)/mtb_logic_routed.json logic/netlist_spice.py
 	$(PYTHON) logic/netlist_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@ \
 	    --subckt mtb_logic_routed --origin routed --command "make flow" \
-	    --ports q1 q2_0 s r rst_n code valid --leave-out "sg13g2_fill_*" "sg13g2_decap_*" sg13g2_antennanp
+	    --ports q1 q2_0 s r rst_n code valid done --leave-out "sg13g2_fill_*" "sg13g2_decap_*" sg13g2_antennanp
 
 #-------------------------------------------------------------------------------
 # Bench

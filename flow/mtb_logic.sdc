@@ -7,9 +7,14 @@ current_design mtb_logic
 # The conversion, first rising input edge to completion, is shortest at
 # ff_cold and longest at ss_cold. The grants hand over after the first
 # falling input edge, half a period after the first rising one.
+#
+# conversion_max is an estimate of the full-range conversion at ss_cold with a
+# 15% margin. The converter bench of the CI run of commit 79fb676 (extracted
+# array) measured 6.24 ns over +-16 LSB, and an edge 31.5 LSB later adds about
+# 0.35 ns, 6.6 ns in all. Replace the estimate once the full range is measured.
 set period          25.0
 set conversion_min  2.4
-set conversion_max  6.2
+set conversion_max  7.6
 set hand_over       [expr {$period / 2 - $conversion_max}]
 
 #-------------------------------------------------------------------------------
@@ -59,13 +64,37 @@ set capture_flops [all_registers -clock completion]
 set_max_delay $hand_over -from $capture_flops -to $capture_flops
 
 #-------------------------------------------------------------------------------
-# Reset and outputs
+# Reset
 #-------------------------------------------------------------------------------
 # rst_n is released while S and R idle low, with no completion pending.
 set_false_path -from [get_ports rst_n]
 
-# code and valid hold for a whole cycle, and their reader's timing is outside
-# this block, so they carry no output delay.
+#-------------------------------------------------------------------------------
+# Outputs
+#-------------------------------------------------------------------------------
+# A reader clocks code on the rising edge of done, or samples code, valid and
+# done at the first falling input edge, which comes hand_over after the
+# completion at the earliest. Every output settles by then. The negative
+# output delay with a zero-cycle setup places that requirement after the
+# launching completion.
+set outputs [get_ports {code[*] valid done}]
+set_output_delay -clock completion -max [expr {-$hand_over}] $outputs
+set_multicycle_path -setup 0 -from [get_clocks completion] -to $outputs
+
+# done rises no earlier than a reader's setup after the last code bit, which
+# is checked within each corner. The kit flop's setup at the slow corner is
+# 0.23 ns.
+set reader_setup 0.3
+foreach bit {0 1 2 3 4 5} {
+    set_data_check -rise_from [get_ports done] -to [get_ports "code\[$bit\]"] -setup $reader_setup
+}
+
+# Only the delayed capture toggle raises done. The first edge can only lower
+# it, so that rise is a false path. valid rises once, at the first capture
+# while match is still low, and falls only in reset, so its arc through the
+# done gate is disabled and the data check cannot take it for done's rise.
+set_false_path -from [get_clocks first_edge] -rise_through [get_ports done]
+set_disable_timing -from A -to Y [get_cells done_gate]
 
 # On-chip variation
 set_timing_derate -early 0.95

@@ -14,7 +14,7 @@ STDCELL_LIB := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPI := $(STDCELL)/spice/sg13g2_stdcell.spice
 
 LOGIC_RTL   := logic/mtb_logic.sv
-LOGIC_SIM   := logic/sim/sg13g2_dlygate4sd3_1.v
+LOGIC_SIM   := logic/sim/sg13g2_dlygate4sd3_1.v logic/sim/sg13g2_gates.v
 
 .PHONY: cosim logic-netlist logic-bench
 
@@ -50,7 +50,7 @@ logic-bench: $(LOGIC_BUILD)/mtb_logic_tb.vvp $(CAPTURE_CORNERS:%=$(LOGIC_BUILD)/
 #-------------------------------------------------------------------------------
 logic-netlist: $(LOGIC_BUILD)/mtb_logic_cells.spice
 
-# The delay cell is a black box from the liberty, and keep holds it through abc.
+# The kept kit cells are black boxes from the liberty, and keep holds them through abc.
 $(LOGIC_BUILD)/mtb_logic.json: $(LOGIC_RTL)
 	@mkdir -p $(@D)
 	$(YOSYS) -q -l $(LOGIC_BUILD)/yosys.log -p " \
@@ -64,7 +64,7 @@ $(LOGIC_BUILD)/mtb_logic.json: $(LOGIC_RTL)
 	    hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
 	    opt_clean; \
 	    select -assert-none t:\$$dlatch t:\$$_DLATCH_* t:\$$_DFF_* t:\$$dff; \
-	    select -assert-count 1 t:sg13g2_dlygate4sd3_1; \
+	    select -assert-count 5 t:sg13g2_dlygate4sd3_1; \
 	    check -assert; \
 	    tee -o $(LOGIC_BUILD)/mtb_logic.stat stat -liberty $(STDCELL_LIB); \
 	    write_verilog -noattr $(LOGIC_BUILD)/mtb_logic_cells.v; \

@@ -28,36 +28,89 @@ def typical_timing():
 #-------------------------------------------------------------------------------
 # Icarus testbench
 #-------------------------------------------------------------------------------
-def test_testbench_reports_no_failures(tmp_path):
+CASES = ROOT / "tests" / "cases"
+
+
+def tools():
     iverilog = shutil.which("iverilog")
     vvp = shutil.which("vvp")
     if iverilog is None or vvp is None:
         pytest.fail("iverilog and vvp are needed for the logic bench")
+    return iverilog, vvp
 
-    image = tmp_path / "mtb_logic_tb.vvp"
-    sources = [LOGIC / "mtb_logic.sv", LOGIC / "sim" / "sg13g2_dlygate4sd3_1.v", LOGIC / "sim" / "mtb_logic_tb.sv"]
+
+def build_testbench(folder, rtl=LOGIC / "mtb_logic.sv"):
+    iverilog, _ = tools()
+    image = folder / "mtb_logic_tb.vvp"
+    sources = [rtl, LOGIC / "sim" / "sg13g2_dlygate4sd3_1.v", LOGIC / "sim" / "sg13g2_gates.v",
+               LOGIC / "sim" / "mtb_logic_tb.sv"]
     subprocess.run([iverilog, "-g2012", "-s", "mtb_logic_tb", "-o", str(image), *map(str, sources)],
                    check=True, capture_output=True, text=True, timeout=60)
+    return image
+
+
+def run_testbench(image, plusargs, check=True):
+    _, vvp = tools()
+    return subprocess.run([vvp, "-n", str(image), *plusargs], check=check, capture_output=True, text=True,
+                          timeout=60)
+
+
+def typical_plusargs():
     timing = typical_timing()
-    plusargs = [f"+completion_delay_ns={timing.delay_ns:.4f}", f"+capture_setup_ns={timing.setup_ns:.4f}"]
-    result = subprocess.run([vvp, "-n", str(image), *plusargs], check=True, capture_output=True, text=True,
-                            timeout=60)
+    return [f"+completion_delay_ns={timing.delay_ns:.4f}", f"+capture_setup_ns={timing.setup_ns:.4f}"]
+
+
+def patched_rtl(folder, patch):
+    """A copy of the RTL with a deliberate test bug applied."""
+    (folder / "logic").mkdir()
+    shutil.copy(LOGIC / "mtb_logic.sv", folder / "logic" / "mtb_logic.sv")
+    subprocess.run(["patch", "-p1", "-s", "-d", str(folder), "-i", str(CASES / patch)], check=True,
+                   capture_output=True, text=True, timeout=60)
+    return folder / "logic" / "mtb_logic.sv"
+
+
+def test_testbench_reports_no_failures(tmp_path):
+    image = build_testbench(tmp_path)
+    result = run_testbench(image, typical_plusargs())
 
     figures = dict(re.findall(r"^(\w+) = (\d+)$", result.stdout, re.MULTILINE))
     assert figures.get("failures") == "0", result.stdout
     assert figures.get("reset_unknowns") == "0", result.stdout
-    assert figures.get("conversions") == "15", result.stdout
+    assert figures.get("conversions") == "19", result.stdout
+    assert figures.get("missed_completions") == "4", result.stdout
 
     # a run without the timing plusargs must stop
-    bare = subprocess.run([vvp, "-n", str(image)], capture_output=True, text=True, timeout=60)
+    bare = run_testbench(image, [], check=False)
     assert bare.returncode != 0 and "failures = 0" not in bare.stdout
 
     # a delay cell far too short puts the capture edge inside the setup
     # window after the last grant change, and the testbench must say so
-    short = ["+completion_delay_ns=0.02", f"+capture_setup_ns={timing.setup_ns:.4f}"]
-    result = subprocess.run([vvp, "-n", str(image), *short], capture_output=True, text=True, timeout=60)
+    short = ["+completion_delay_ns=0.02", typical_plusargs()[1]]
+    result = run_testbench(image, short, check=False)
     failures = re.findall(r"^failures = (\d+)$", result.stdout, re.MULTILINE)
     assert failures and int(failures[0]) > 0, result.stdout
+
+
+def test_testbench_catches_toggle_arming(tmp_path):
+    image = build_testbench(tmp_path, patched_rtl(tmp_path, "logic_toggle_arming.patch"))
+    result = run_testbench(image, typical_plusargs(), check=False)
+
+    # Every cycle up to the missed completion is right, and the conversion
+    # after it keeps the code of the one before (+3), not its own -13.
+    failed = re.findall(r"^FAIL (.*)$", result.stdout, re.MULTILINE)
+    assert failed, result.stdout
+    assert failed[0].startswith("-12.5 LSB after a missed completion"), failed
+    assert "-12.5 LSB after a missed completion after capture: code = 3 valid = 1, expected -13 and 1" in failed
+    assert not any(line.startswith(("+20.5", "-31.5", "first reset")) for line in failed), failed
+
+
+def test_testbench_catches_ungated_done(tmp_path):
+    image = build_testbench(tmp_path, patched_rtl(tmp_path, "logic_done_ungated.patch"))
+    result = run_testbench(image, typical_plusargs(), check=False)
+
+    failed = re.findall(r"^FAIL (.*)$", result.stdout, re.MULTILINE)
+    assert "first reset, in reset: done = 1, expected 0" in failed, result.stdout
+    assert "second reset, completion before arming: done = 1, expected 0" in failed, result.stdout
 
 
 #-------------------------------------------------------------------------------
@@ -131,6 +184,7 @@ def test_cosimulation_codes(tmp_path):
     (tmp_path / "cosim_check.sp").write_text(deck)
     (tmp_path / "logic.vvp").symlink_to(model)
     result = subprocess.run(["ngspice", "-b", "cosim_check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    readouts = re.findall(r"time = (\S+) code = (-?\d+) valid = (\d)", result.stdout)
-    assert [(int(code), int(valid)) for _, code, valid in readouts] == [
-        (-32, 0), (20, 1), (-6, 1), (8, 1), (-17, 1)], result.stdout[-2000:]
+    readouts = re.findall(r"time = (\S+) code = (-?\d+) valid = (\d) done = (\d)", result.stdout)
+    assert [(int(code), int(valid), int(done)) for _, code, valid, done in readouts] == [
+        (-32, 0, 0), (20, 1, 1), (-6, 1, 1), (8, 1, 1), (-17, 1, 1),
+        (-17, 1, 0), (-17, 1, 0), (3, 1, 1)], result.stdout[-2000:]

@@ -4,10 +4,10 @@
 `timescale 1ns / 1ps
 
 // din  = {rst_n, r, s, q2_0, q1[5:0]}
-// dout = {valid, code[5:0]}
+// dout = {done, valid, code[5:0]}
 module mtb_logic_cosim (
     input  wire [9:0] din,
-    output wire [6:0] dout
+    output wire [7:0] dout
 );
 
     mtb_logic logic_core (
@@ -17,7 +17,8 @@ module mtb_logic_cosim (
         .r     (din[8]),
         .rst_n (din[9]),
         .code  (dout[5:0]),
-        .valid (dout[6])
+        .valid (dout[6]),
+        .done  (dout[7])
     );
 
 endmodule
