@@ -100,6 +100,15 @@ def sta_slacks(text, source="sta log"):
     return setup, hold
 
 
+def code_valid_time(text, source="sta log"):
+    """Latest settling of the code (ns) after the completion that launched
+    it, as sta.tcl prints it."""
+    value = float(single(rf"^code valid ({NUMBER}) ns after completion\s*$", text, source, "'code valid'"))
+    if not value > 0:
+        raise FlowError(f"{source}: code valid {value} ns after completion, not after it")
+    return value
+
+
 def run_sta(corner, results, liberty_dir, folder):
     environment = dict(os.environ,
                        STA_LIBERTY=str(Path(liberty_dir) / CORNERS[corner]),
@@ -116,22 +125,24 @@ def run_sta(corner, results, liberty_dir, folder):
     log.write_text(result.stdout)
     if result.returncode != 0:
         raise FlowError(f"{log}: sta exit code {result.returncode}")
-    return sta_slacks(result.stdout, log)
+    return (*sta_slacks(result.stdout, log), code_valid_time(result.stdout, log))
 
 
 # ------------------------------------------------------------------------------
 # figures
 # ------------------------------------------------------------------------------
 
-def figures(slacks, counts):
-    """The bench's figures: worst slack over the corners, and every
-    violation the flow counted."""
-    if set(slacks) != set(CORNERS):
-        raise FlowError(f"slack of corners {', '.join(sorted(slacks))}, not {', '.join(CORNERS)}")
+def figures(timing, counts):
+    """The bench's figures: worst slack over the corners, every violation
+    the flow counted, and the code's valid time at the slow corner. timing
+    holds setup slack, hold slack and code valid time for each corner."""
+    if set(timing) != set(CORNERS):
+        raise FlowError(f"timing of corners {', '.join(sorted(timing))}, not {', '.join(CORNERS)}")
     return {
-        "setup_slack_ns": min(setup for setup, _ in slacks.values()),
-        "hold_slack_ns":  min(hold for _, hold in slacks.values()),
+        "setup_slack_ns": min(setup for setup, _, _ in timing.values()),
+        "hold_slack_ns":  min(hold for _, hold, _ in timing.values()),
         "violations":     sum(counts.values()),
+        "code_valid_ns":  timing["slow"][2],
     }
 
 
@@ -139,14 +150,15 @@ def report(results, logs, reports, folder, liberty_dir):
     counts = route_violations(Path(logs) / "5_2_route.json")
     counts.update(finish_violations(Path(reports) / "6_finish.rpt"))
     width, height = die_size(Path(results) / "6_final.def")
-    slacks = {corner: run_sta(corner, results, liberty_dir, folder) for corner in CORNERS}
+    timing = {corner: run_sta(corner, results, liberty_dir, folder) for corner in CORNERS}
 
-    for corner, (setup, hold) in slacks.items():
-        print(f"{corner} corner: setup slack {setup:.4f} ns, hold slack {hold:.4f} ns")
+    for corner, (setup, hold, code_valid) in timing.items():
+        print(f"{corner} corner: setup slack {setup:.4f} ns, hold slack {hold:.4f} ns, "
+              f"code valid {code_valid:.4f} ns after completion")
     for name, count in counts.items():
         print(f"{name}: {count}")
     print(f"die {width:g} um by {height:g} um")
-    for name, value in figures(slacks, counts).items():
+    for name, value in figures(timing, counts).items():
         spice.print_figure(name, value)
 
 
