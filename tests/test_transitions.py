@@ -9,8 +9,8 @@ import pytest
 
 from mtb.codes import gray_to_code, ideal_gray
 from mtb.transitions import (SearchError, Trial, confirm, confirm_sign, confirm_zero, decided_transition,
-                             deciding_cell, estimate_from_residue, ideal_transition, locate, lsb_and_terr,
-                             residue_slope, secant)
+                             deciding_cell, estimate_from_residue, extrapolate, ideal_transition, locate,
+                             lsb_and_terr, residue_slope, secant)
 
 
 # ------------------------------------------------------------------------------
@@ -179,6 +179,26 @@ def test_confirm_rejects_wrong_codes():
     found = locate(model(1e-12, k=9), 1e-12, 0.5e-12, 8)
     with pytest.raises(SearchError, match="expected 7 and 8"):
         confirm(found, 8)
+
+
+@pytest.mark.parametrize("truth", [4.6e-12, -5.3e-12])
+def test_probes_on_one_side_extrapolate(truth):
+    """Both probes on one side of a linear latch: the third run goes just
+    past the zero of their latch differences, not one doubling step out."""
+    calls = []
+    found = locate(model(truth, calls=calls), 0.0, 0.5e-12, 8, first_step=1e-12, limit=0.3)
+    assert found.below.dt < truth <= found.above.dt
+    assert [final for _, final in calls] == [False, False, False, True, True]
+    assert calls[2][0] == pytest.approx(truth + math.copysign(0.25e-12, truth), abs=0.01e-12)
+
+
+def test_extrapolate_known_zero_and_sides():
+    run = model(2e-12)
+    assert extrapolate(run(1e-12, False), run(0.0, False), 0.3) == pytest.approx(2e-12, abs=1e-16)
+    assert extrapolate(run(3e-12, False), run(4e-12, False), 0.3) == pytest.approx(2e-12, abs=1e-16)
+    # runs on both sides, or the far run nearer the zero, give none
+    assert extrapolate(run(1e-12, False), run(3e-12, False), 0.3) is None
+    assert extrapolate(run(0.0, False), run(1e-12, False), 0.3) is None
 
 
 def test_secant_needs_both_sides():
