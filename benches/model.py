@@ -2,6 +2,7 @@
 # model.py    INL, DNL and jitter from the error and noise model
 # ------------------------------------------------------------------------------
 
+import math
 import sys
 
 from mtb import model, spice, wave
@@ -28,7 +29,17 @@ def main_bench():
     for value in model.extremes(result.dnl.values()):
         spice.print_figure("dnl_lsb", value)
     spice.print_figure("jitter_lsb", model.jitter(kept) / result.lsb)
-    print("jitter_lsb is an estimate from .noise of the unit pair at its trip point", flush=True)
+
+    # jitter by block
+    breakdown = model.jitter_breakdown(kept)
+    total = sum(breakdown.values())
+    print("jitter_lsb is an estimate from .noise: every block on the path at its own trip point, "
+          "each stage's noise over its own slope, variances summed over both traces up to cell 0", flush=True)
+    print(f"{'block':<10} {'count':>5} {'one, fs':>9} {'all, fs':>9} {'share':>7}", flush=True)
+    for block, variance in breakdown.items():
+        print(f"{block:<10} {model.PATH_BLOCKS[block]:>5} {kept.jitter[block] * 1e15:>9.1f} "
+              f"{math.sqrt(variance) * 1e15:>9.1f} {100 * variance / total:>6.1f}%", flush=True)
+    print(f"{'total':<10} {'':>5} {'':>9} {math.sqrt(total) * 1e15:>9.1f} {100:>6.1f}%", flush=True)
 
     worst_inl = max(result.inl, key=lambda k: abs(result.inl[k]))
     worst_dnl = max(result.dnl, key=lambda code: abs(result.dnl[code]))

@@ -98,6 +98,17 @@ def read_model(path):
     return Linearity(k.astype(int), inl, dnl[:-1])
 
 
+def read_transitions(path):
+    """The 63 model transition times t(k), in ps, k = -31 to 31 in order."""
+    table = read_table(path, MODEL_COLUMNS)
+    k, times = table["k"], table["t_ps"]
+    if k.shape != TRANSITIONS.shape or np.any(k != TRANSITIONS):
+        raise CurveError(f"{path}: k must run from -31 to 31 in order")
+    if not np.all(np.isfinite(times)):
+        raise CurveError(f"{path}: a transition time is not finite")
+    return times
+
+
 # ------------------------------------------------------------------------------
 # energy run
 # ------------------------------------------------------------------------------

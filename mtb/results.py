@@ -40,8 +40,9 @@ class ResultError(ValueError):
 # figures printed by the benches
 # ------------------------------------------------------------------------------
 
-def read_figures(path, name):
-    """Every value printed as 'name = value' in a bench log, in order."""
+def read_figures(path, name, required=True):
+    """Every value printed as 'name = value' in a bench log, in order. A
+    log without the figure fails unless it is not required."""
     path = Path(path)
     if not path.is_file():
         raise ResultError(f"{path}: no such log")
@@ -57,7 +58,7 @@ def read_figures(path, name):
         if not math.isfinite(value):
             raise ResultError(f"{path}, line {number}: {name} is {match.group(2)}")
         values.append(value)
-    if not values:
+    if not values and required:
         raise ResultError(f"{path}: no line '{name} = number'")
     return values
 
@@ -160,6 +161,25 @@ def corner_values(row, spec):
             raise ResultError(f"{folder}: row {row.name} takes one {row.figure} a sample")
         found[corner] = [statistic(row.statistic, [values[0] for values in per_sample])]
     return found
+
+
+def sample_figures(folder, corner, samples, name):
+    """One value of a figure from each numbered sample of a corner, in
+    order, or None where no sample printed it. A figure that some samples
+    print and others not, or print more than once, fails."""
+    found = [read_figures(Path(folder) / f"{corner}_sample_{number}" / "command.log", name, required=False)
+             for number in range(1, samples + 1)]
+    if not any(found):
+        return None
+    if any(len(values) != len(found[0]) for values in found):
+        raise ResultError(f"{folder}: {name} is printed {[len(values) for values in found]} times "
+                          f"by the samples at {corner}")
+    return found
+
+
+def sample_corners(folder, corners):
+    """Corners at which a mismatch bench has samples."""
+    return [corner for corner in corners if any(Path(folder).glob(f"{corner}_sample_*/command.log"))]
 
 
 def statistic(kind, values):

@@ -133,3 +133,19 @@ def test_wave_without_supply_fails(tmp_path):
     shutil.copy(ENERGY.parent / "run001" / "wave.txt", tmp_path / "wave.txt")
     with pytest.raises(WaveformError, match="i\\(vdd_ip\\)"):
         curves.energy_cycles(tmp_path / "wave.txt", ENERGY / "deck.cir", 1.2, PERIOD)
+
+
+def test_transitions_of_a_typical_run():
+    times = curves.read_transitions(CASES / "model_tt.csv")
+    assert times.shape == (63,)
+    assert np.all(np.diff(times) > 0)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:20] + lines[21:], "k must run"),
+    (lambda lines: lines[:5] + [lines[5].replace(lines[5].split(",")[1], "nan", 1)] + lines[6:], "not finite"),
+    (lambda lines: [lines[0].replace("t_ps", "t")] + lines[1:], "no column t_ps"),
+])
+def test_garbled_transitions_fail(tmp_path, change, message):
+    with pytest.raises(CurveError, match=message):
+        curves.read_transitions(edited(tmp_path, change))

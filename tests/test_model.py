@@ -4,7 +4,9 @@
 
 import math
 
+import numpy as np
 import pytest
+from scipy import stats
 
 from mtb import model
 from mtb.codes import ideal_gray
@@ -146,11 +148,100 @@ def test_missing_chance_known_answer():
     assert model.missing_chance(model.ideal(LSB), 0.5, 16) < model.missing_chance(model.ideal(LSB), 0.5, 0)
 
 
-def test_jitter_known_answer():
-    parameters = moved(model.ideal(LSB), pair_jitter=0.1e-12, pair_delay=40e-12, path_delay=4000e-12)
-    assert model.jitter(parameters) == pytest.approx(1e-12)
-    with pytest.raises(model.ModelError):
+def with_jitter(parameters, **sigmas):
+    return moved(parameters, jitter={block: sigmas.get(block, 0.0) for block in model.PATH_BLOCKS})
+
+
+def test_jitter_sums_variances_over_the_path():
+    # 0.1 ps in each of the 10 Tm chains alone, then 0.3 ps in each input
+    # buffer and 0.05 ps in each of the 16 unit pairs added
+    tm_alone = with_jitter(model.ideal(LSB), tm=0.1e-12)
+    assert model.jitter(tm_alone) == pytest.approx(0.1e-12 * math.sqrt(10))
+    mixed = with_jitter(model.ideal(LSB), tm=0.1e-12, inbuf=0.3e-12, pair=0.05e-12)
+    assert model.jitter(mixed) == pytest.approx(math.sqrt(10 * 0.01 + 2 * 0.09 + 16 * 0.0025) * 1e-12)
+    breakdown = model.jitter_breakdown(mixed)
+    assert breakdown["inbuf"] == pytest.approx(2 * 0.09e-24)
+    assert breakdown["mutex"] == 0.0
+    assert sum(model.PATH_BLOCKS.values()) == 53
+
+
+def test_jitter_without_block_noise_fails():
+    with pytest.raises(model.ModelError, match="no block noise"):
         model.jitter(model.ideal(LSB))
+    partial = moved(model.ideal(LSB), jitter={"tm": 1e-12})
+    with pytest.raises(model.ModelError, match="no noise of"):
+        model.jitter(partial)
+
+
+# ------------------------------------------------------------------------------
+# parts with mismatch
+# ------------------------------------------------------------------------------
+
+def test_line_sigma_alone_in_code_zero():
+    # code 0 runs from t(0) = 0 to t(1) = D5 - D4 - D3 - D2 - D1, five lines
+    sigma = model.width_sigma(model.ideal(LSB), 0.0, {cell: 0.1 for cell in model.LINE_CELLS})
+    assert sigma[0] == pytest.approx(0.1 * math.sqrt(5))
+    assert sigma[-1] == pytest.approx(0.1 * math.sqrt(5))
+    # D1 alone moves t(1) and t(-1) but not t(0)
+    only_one = model.width_sigma(model.ideal(LSB), 0.0, {1: 0.2})
+    assert only_one[0] == pytest.approx(0.2) and only_one[16] == pytest.approx(0.2)
+    assert only_one[15] == pytest.approx(0.2) and only_one[4] == pytest.approx(0.2)
+
+
+def test_code_widths_by_path():
+    times = np.array([k * LSB for k in model.TRANSITIONS], dtype=float)
+    widths = model.code_widths(times)
+    assert widths.shape == (64,) and np.isinf(widths[0]) and np.isinf(widths[-1])
+    assert np.allclose(widths[1:-1], LSB)
+
+    # t(0) moved past t(1): code 0 is missing, -1 runs from t(-1) to t(0)
+    # and code 1 from t(0) to t(2); differences of neighbours would read
+    # -0.5, 2.5 and 1 LSB
+    times[0 - model.TRANSITIONS[0]] = 1.5 * LSB
+    widths = model.code_widths(times)
+    assert widths[32] == 0.0
+    assert widths[31] == pytest.approx(2.5 * LSB)
+    assert widths[33] == pytest.approx(0.5 * LSB)
+    with pytest.raises(model.ModelError):
+        model.code_widths(times[:-1])
+
+
+def test_population_without_mismatch():
+    found = model.population(model.ideal(LSB), 0.0, count=50)
+    assert (found.within, found.lock, found.parts) == (1.0, 1.0, 50)
+    # a 16 LSB line 0.6 LSB long puts code 0 at DNL +0.55 in every part
+    long = moved(model.ideal(LSB), line={**model.ideal(LSB).line, 5: 16.6 * LSB})
+    assert model.population(long, 0.0, count=50).within == 0.0
+
+
+def test_population_known_answers():
+    # lines alone: codes 0 and -1 share D5 - D4 - D3 - D2 - D1, so both are
+    # present exactly where code 0 is, with z = 1 / (0.3 sqrt 5)
+    lines = {cell: 0.3 for cell in model.LINE_CELLS}
+    found = model.population(model.ideal(LSB), 0.0, lines, count=4000, seed=1)
+    assert found.lock == pytest.approx(stats.norm.cdf(1 / (0.3 * math.sqrt(5))), abs=0.012)
+
+    # cells alone: code 0 is missing as often as its normal width says
+    times = model.draw_parts(model.ideal(LSB), 0.3, count=4000, seed=1)
+    missing = np.mean(model.code_widths(times)[:, 32] == 0)
+    assert missing == pytest.approx(model.missing_chance(model.ideal(LSB), 0.3, 0), abs=0.012)
+
+
+def test_population_seeds_reproduce():
+    first = model.population(model.ideal(LSB), 0.3, count=500, seed=3)
+    assert first == model.population(model.ideal(LSB), 0.3, count=500, seed=3)
+    assert first != model.population(model.ideal(LSB), 0.3, count=500, seed=4)
+
+
+def test_bad_sigmas_fail():
+    with pytest.raises(model.ModelError):
+        model.population(model.ideal(LSB), -0.1, count=10)
+    with pytest.raises(model.ModelError):
+        model.population(model.ideal(LSB), 0.1, {6: 0.1}, count=10)
+    with pytest.raises(model.ModelError):
+        model.population(model.ideal(LSB), math.nan, count=10)
+    with pytest.raises(model.ModelError):
+        model.population(model.ideal(LSB), 0.1, count=0)
 
 
 def test_extremes_in_both_orders():
@@ -172,8 +263,13 @@ def test_parameter_file_round_trip(tmp_path):
     assert kept.corner == "tt"
     assert kept.line[3] == pytest.approx(83.24e-12)
     assert kept.inputs == pytest.approx(0.05e-12)
-    assert kept.pair_jitter is None
+    assert kept.jitter == {}
     assert model.transitions(kept)[3] == pytest.approx(model.transitions(parameters)[3], abs=1e-18)
+
+    noisy = with_jitter(parameters, tm=0.644e-12, mutex=0.135e-12)
+    model.write(noisy, path)
+    assert model.read(path).jitter["tm"] == pytest.approx(0.644e-12)
+    assert model.jitter(model.read(path)) == pytest.approx(model.jitter(noisy))
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -200,4 +296,22 @@ def test_garbled_parameter_file_fails(tmp_path):
 
     path.write_text(text[: text.index("[offset]")])
     with pytest.raises(model.ModelError, match=r"no table \[offset\]"):
+        model.read(path)
+
+
+def test_garbled_jitter_table_fails(tmp_path):
+    path = tmp_path / "parameters.toml"
+    model.write(with_jitter(model.ideal(LSB, "tt"), tm=0.5e-12), path)
+    text = path.read_text()
+
+    path.write_text(text.replace("tm = 0.500000\n", ""))
+    with pytest.raises(model.ModelError, match=r"\[jitter\] has no tm"):
+        model.read(path)
+
+    path.write_text(text.replace("tm = 0.500000", "tm = -0.500000"))
+    with pytest.raises(model.ModelError, match="below zero"):
+        model.read(path)
+
+    path.write_text(text.replace("tm = 0.500000", 'tm = "quiet"'))
+    with pytest.raises(model.ModelError, match="not a number"):
         model.read(path)

@@ -195,3 +195,28 @@ def test_corner_without_a_column_fails(build):
     rows = [dataclasses.replace(row, corners=("tt", "ff_hot")) if row.name == "lsb" else row for row in run_rows()]
     with pytest.raises(ResultError, match="ff_hot"):
         results.table_rows(rows, spec_folders(build), "0123abc")
+
+
+# ------------------------------------------------------------------------------
+# mismatch samples
+# ------------------------------------------------------------------------------
+
+def test_sample_figures_known_answer(build):
+    folder = build / "signoff/muntimebalance/spec/cellmismatch"
+    assert results.sample_corners(folder, results.CORNERS) == ["tt", "ss_cold"]
+    assert results.sample_figures(folder, "tt", 3, "path_lsb") == [[0.3], [-0.3], [0.0]]
+    assert results.sample_figures(folder, "tt", 3, "lock_width_lsb") == [[1.5, 0.6], [0.5, 1.4], [1.0, 1.0]]
+    assert results.sample_figures(folder, "ss_cold", 3, "line16_lsb") is None
+
+
+def test_sample_figure_in_some_samples_only_fails(build):
+    folder = build / "signoff/muntimebalance/spec/cellmismatch"
+    log = folder / "tt_sample_2" / "command.log"
+    log.write_text(log.read_text().replace("line4_lsb = 3.9\n", ""))
+    with pytest.raises(ResultError, match=r"printed \[1, 0, 1\] times"):
+        results.sample_figures(folder, "tt", 3, "line4_lsb")
+    log.write_text(log.read_text().replace("line2_lsb = 1.9", "line2_lsb = x1.9"))
+    with pytest.raises(ResultError, match="not a number"):
+        results.sample_figures(folder, "tt", 3, "line2_lsb")
+    with pytest.raises(ResultError, match="no such log"):
+        results.sample_figures(folder, "tt", 4, "path_lsb")
