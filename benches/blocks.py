@@ -440,7 +440,7 @@ class Offset:
         return 0.5 * (self.sides["a"].balance + self.sides["b"].balance)
 
 
-def search_latches(signoff, folder, estimates, step, max_runs=OFFSET_RUNS):
+def search_latches(signoff, folder, estimates, step, fallbacks=None, max_runs=OFFSET_RUNS):
     """Balances of the latches named in estimates, each bracketed to
     OFFSET_WIDTH between two runs that grant b and a, from the periodic
     state of their history. The searches share their runs, each of which
@@ -456,7 +456,9 @@ def search_latches(signoff, folder, estimates, step, max_runs=OFFSET_RUNS):
     until = [[rises(latch_nodes(key)[2], vdd), rises(latch_nodes(key)[3], vdd)] for key in keys]
     saves = [node for key in keys for node in latch_nodes(key)]
 
-    searches = {key: balance.Search(estimates[key], step, OFFSET_WIDTH, max_runs, LIMIT * vdd) for key in keys}
+    fallbacks = fallbacks or {}
+    searches = {key: balance.Search(estimates[key], step, OFFSET_WIDTH, max_runs, LIMIT * vdd, fallbacks.get(key))
+                for key in keys}
     residues = {key: {} for key in keys}
     runs = 0
     try:
@@ -486,15 +488,16 @@ def search_latches(signoff, folder, estimates, step, max_runs=OFFSET_RUNS):
 
 def latch_offsets(signoff, folder):
     """Offsets of cell 5's latch and cell 0's after a grant of either
-    trace. A latch that granted b last mirrors one that granted a, so the
-    second pair of searches starts from the first balances mirrored, half
-    a bracket either side. Returns the offsets by cell, the runs and the
-    periodic states."""
+    trace. A latch that granted b last mirrors one that granted a where its
+    offset is small, so the second pair of searches starts from the first
+    balances mirrored, half a bracket either side. Where the mirror misses,
+    as with a large offset, each tries the first balance itself next.
+    Returns the offsets by cell, the runs and the periodic state."""
     folder = Path(folder)
     after_a, runs_a, state = search_latches(signoff, folder / "after_a", {"5a": 0.0, "0a": 0.0}, OFFSET_STEP)
-    after_b, runs_b, _ = search_latches(signoff, folder / "after_b",
-                                        {"5b": -after_a["5a"].balance, "0b": -after_a["0a"].balance},
-                                        OFFSET_WIDTH / 2)
+    first = {f"{cell}b": after_a[f"{cell}a"].balance for cell in (5, 0)}
+    after_b, runs_b, _ = search_latches(signoff, folder / "after_b", {key: -value for key, value in first.items()},
+                                        OFFSET_WIDTH / 2, first)
     sides = {**after_a, **after_b}
     offsets = {cell: Offset({history: sides[f"{cell}{history}"] for history in ("a", "b")}) for cell in (5, 0)}
     return offsets, (runs_a, runs_b), state

@@ -61,6 +61,7 @@ class Search:
     most width apart, one run at a time, so that several searches can share
     their runs. The first runs sit a step either side of the estimate, and
     the search steps outward in doubling steps until both sides are seen.
+    Where a fallback is given, the search tries it before stepping outward.
     Inside a bracket the next run goes to the secant of the latch
     difference, kept a quarter width inside either end: a latch that is
     balanced to within the simulator's resolution decides by numerical
@@ -68,10 +69,10 @@ class Search:
     then creep towards it by ever smaller steps. Where two runs have not
     halved the bracket, the next one bisects it."""
 
-    def __init__(self, estimate, step, width, max_runs, limit):
+    def __init__(self, estimate, step, width, max_runs, limit, fallback=None):
         if not (width > 0 and step > 0) or max_runs < 2:
             raise BalanceError(f"step {step}, width {width} and {max_runs} runs leave no search")
-        self.estimate, self.step, self.width = estimate, step, width
+        self.estimate, self.step, self.width, self.fallback = estimate, step, width, fallback
         self.max_runs, self.limit = max_runs, limit
         self.trials = []
         self.sizes = {}         # bracket width by the number of runs made
@@ -94,6 +95,8 @@ class Search:
                                + ", ".join(f"{t.separation:.6g} grants {'a' if t.above else 'b'}"
                                            for t in sorted(self.trials, key=lambda t: t.separation)))
         pair = bracket(self.trials)
+        if pair is None and self.fallback is not None and all(t.separation != self.fallback for t in self.trials):
+            return self.fallback
         if pair is None:
             ordered = sorted(self.trials, key=lambda t: t.separation)
             span = ordered[-1].separation - ordered[0].separation

@@ -104,3 +104,18 @@ def test_searches_share_runs_in_step():
     assert rounds <= 5
     assert searches["5"].found().below.separation - 1e-18 <= 0.037e-12 <= searches["5"].found().above.separation + 1e-18
     assert searches["0"].found().width <= 0.05e-12 * (1 + 1e-9)
+
+
+def test_fallback_is_tried_before_stepping_out():
+    # a latch whose balance sits far from the estimate: the first pair
+    # grants b, the fallback grants a, and the secant closes in
+    run, runs = latch(22.6e-12)
+    search = Search(-22.6e-12, 0.025e-12, 0.05e-12, 8, LIMIT, fallback=30e-12)
+    while (separation := search.proposal()) is not None:
+        search.add(run(separation))
+    assert runs[2] == 30e-12
+    assert search.found().width <= 0.05e-12 * (1 + 1e-9) and len(runs) <= 8
+    # without it the doubling steps spend the runs
+    run, _ = latch(22.6e-12)
+    with pytest.raises(BalanceError):
+        find_balance(run, -22.6e-12, 0.025e-12, 0.05e-12, 8, LIMIT)
