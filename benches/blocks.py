@@ -279,16 +279,17 @@ def measure_array(record, vdd):
 CELL_KINDS = {"unit": ("mtb_pair", "mtb_pair_in"), "last": ("mtb_pair_slow", "mtb_pair")}
 
 
-def cell_circuit(vdd, balance=0.0, pulse=False):
+def cell_circuit(vdd, centre=0.0, pulse=False):
     """A cell of each kind with trace a granted and another with trace b,
     between cell-input pairs and the first pairs of its line and bypass. The
-    earlier input leads by SEPARATION past the latch's balance, the input
-    separation t(b) - t(a) at which it is as likely to grant either trace."""
+    earlier input leads by SEPARATION past the latch's balance (centre), the
+    input separation t(b) - t(a) at which it is as likely to grant either
+    trace."""
 
     def times(separation):
         return INPUTS + max(0.0, -separation), INPUTS + max(0.0, separation)
 
-    a_first, b_first = times(balance + SEPARATION), times(balance - SEPARATION)
+    a_first, b_first = times(centre + SEPARATION), times(centre - SEPARATION)
     body = [*supplies(),
             source("va_a", "ta_a", a_first[0], vdd, pulse),
             source("vb_a", "tb_a", a_first[1], vdd, pulse),
@@ -320,12 +321,12 @@ def cell_saves():
     return [f"{node}_{name}" for name in cell_names() for node in ("ca", "cb", "line", "pass", "q1", "q2")]
 
 
-def run_cells(signoff, folder, balance):
+def run_cells(signoff, folder, centre):
     title = f"* model block run, cells, {signoff.corner}"
     state = periodic_state(signoff, Path(folder) / "cycle", title,
-                           cell_circuit(signoff.vdd, balance, pulse=True), [CELL])
+                           cell_circuit(signoff.vdd, centre, pulse=True), [CELL])
     until = [[rises(f"{node}_{name}", signoff.vdd)] for name in cell_names() for node in ("line", "pass")]
-    record = run(signoff, folder, title, cell_circuit(signoff.vdd, balance), cell_saves(), until, state, [CELL])
+    record = run(signoff, folder, title, cell_circuit(signoff.vdd, centre), cell_saves(), until, state, [CELL])
     return record, state
 
 

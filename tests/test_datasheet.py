@@ -162,3 +162,11 @@ def test_no_commit_fails(build, tmp_path):
 def test_no_run_fails(tmp_path):
     with pytest.raises(SystemExit, match="no signoff folder"):
         datasheet.main(arguments(tmp_path, tmp_path / "doc"))
+
+
+def test_sigma_of_takes_the_larger_position_in_either_order():
+    # two widths a sample: sigmas 0.5 and 0.1, in both orders
+    first = [[1.5, 1.1], [0.5, 0.9], [1.0, 1.0]]
+    assert datasheet.sigma_of(first) == pytest.approx(0.5)
+    assert datasheet.sigma_of([row[::-1] for row in first]) == pytest.approx(0.5)
+    assert datasheet.sigma_of(None) is None
