@@ -71,8 +71,8 @@ def fit(runs, cell, slope):
 def judge(bench, cell, k, estimate):
     """Final runs either side of the balance point. The runs at 1, 0.3 and
     0.1 ps go either side of the probes' estimate; the fit of their
-    resolution times places the runs at 0.03 and 0.01 ps, and every run
-    places it again. A run counts at its separation s when it decided on its
+    resolution times places the runs at 0.03 ps, the fit of all eight those
+    at 0.01 ps, and a last fit the point itself. A run counts at its separation s when it decided on its
     side and its resolution time exceeds that of the 1 ps run on its side by
     at least tau ln(1 ps / (REACH s)); one that does not is run again at the
     latest balance point, within RETRIES runs."""
@@ -86,8 +86,8 @@ def judge(bench, cell, k, estimate):
     for separation in SEPARATIONS[:3]:
         for side in (-1, 1):
             convert(side, separation, estimate)
-    point, _, tau = fit(runs.values(), cell, slope)
     for separation in SEPARATIONS[3:]:
+        point, _, tau = fit(runs.values(), cell, slope)
         for side in (-1, 1):
             convert(side, separation, point)
 
