@@ -14,7 +14,9 @@ from .common import LIMIT, Bench, Conversion, Searches, main
 DECISIONS = [(5, 0, 4), (1, 2, 0), (0, 1, None)]
 SEPARATIONS = [1e-12, 0.3e-12, 0.1e-12, 0.03e-12, 0.01e-12]
 PROBE_LSB   = 0.1       # the two probes either side of the estimate
+FAST_STEP   = 2.5e-12   # largest step at the fast process, see below
 REACH       = 2.0       # a run counts when the latch sat within this many times its separation
+NEAR        = 0.03e-12  # runs held to that by their resolution time; farther ones by the fitted balance
 RETRIES     = 4         # runs again where the latch was not reached, per decision
 
 
@@ -72,10 +74,15 @@ def judge(bench, cell, k, estimate):
     """Final runs either side of the balance point. The runs at 1, 0.3 and
     0.1 ps go either side of the probes' estimate; the fit of their
     resolution times places the runs at 0.03 ps, the fit of all eight those
-    at 0.01 ps, and a last fit the point itself. A run counts at its separation s when it decided on its
-    side and its resolution time exceeds that of the 1 ps run on its side by
-    at least tau ln(1 ps / (REACH s)); one that does not is run again at the
-    latest balance point, within RETRIES runs."""
+    at 0.01 ps, and a last fit the point itself.
+
+    A run counts when it decided on its side and, at 0.03 ps and less, its
+    resolution time exceeds that of the 1 ps run on its side by at least
+    tau ln(1 ps / (REACH s)). At 0.1 and 0.3 ps the law is too coarse for
+    that (at ff_cold the 1 ps run already leaves the latch's linear range),
+    so those runs count when they lie within a factor REACH of their
+    separation from the fitted balance. A run that does not count is run
+    again at the latest balance point, within RETRIES runs."""
     slope = transitions.residue_slope(transitions.deciding_cell(k)[1])
     runs = {}
 
@@ -96,7 +103,12 @@ def judge(bench, cell, k, estimate):
         return SEPARATIONS[0] * math.exp(-extra / tau)
 
     def counts(side, separation):
-        return runs[side, separation].side(cell) == side * slope and reached(side, separation) <= REACH * separation
+        run = runs[side, separation]
+        if run.side(cell) != side * slope:
+            return False
+        if separation <= NEAR:
+            return reached(side, separation) <= REACH * separation
+        return separation / REACH <= side * (run.dt - point) <= REACH * separation
 
     retries = 0
     while True:
@@ -115,7 +127,12 @@ def judge(bench, cell, k, estimate):
 
 
 def main_bench():
+    # The fast corner's edges are sharp enough that at a 5 ps or 3.5 ps
+    # largest step the solver still picks its steps from them, and M1's
+    # residue moved in jumps of up to 0.1 ps between runs 0.01 ps apart.
     bench = Bench("metastable")
+    if bench.signoff.process == "ff":
+        bench.step = FAST_STEP
     searches = Searches(bench)
     searches.estimate_all([-16, 16, 0])
 

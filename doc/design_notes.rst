@@ -468,3 +468,72 @@ corners (doc/linearity.rst): the transistors read DNL of -0.122 to +0.116 LSB
 at tt against the model's -0.037 to +0.059, and -0.158 to +0.216 LSB at
 ss_cold against the model's -0.177 to +0.198, with the model within -0.075 to
 +0.119 LSB of every transition at tt and -0.187 to +0.202 LSB at ss_cold.
+
+39 Conversions from the DC idle
+===============================
+
+Every bench converted from the DC operating point, while in operation each
+falling edge pushes the inner nodes of the Tm stacks past the rails and they
+hold there until the next rising edge. In a converter run at tt that first
+keeps a whole 25 ns cycle, Tm of cell E5 was 464.0 ps in that cycle and
+439.4 ps in the next, and node p2b of a Tm chain stood 398 mV above vdd
+(schematic cells, extracted array). In a pair of runs at the same dt, one
+from each state, the residues at the latches differed by up to 0.55 ps.
+Each bench now runs one cycle at
+dt = 10 ps once and starts every later run from .ic values taken at its end,
+and the Tm stacks have holders that keep their inner nodes at the rails in
+idle (entry 44).
+
+40 Latch decisions in jumps at a 10 ps step
+===========================================
+
+Runs 0.01 ps apart in dt near the +1 transition at tt put the residue at M0's
+inputs 0.694, 0.701, 0.748, 0.751 ps and so on: smooth in places, with jumps
+of up to 0.05 ps, and other searches had seen jumps of 1 ps. The solver takes
+its steps from the edges, and a small change of dt moves where they fall. At
+trtol 1 the jumps grew to 0.1 ps and the run took twice as long, and at a
+7 ps largest step the residue moved only 0.2 ps per ps of dt. With the
+largest step at 5 ps the steps follow the limit, and the residue moves by
+0.0101 to 0.0102 ps for each 0.01 ps of dt, at 18% more time points than
+10 ps. Every single conversion now runs at 5 ps, so searches close by secant
+and a latch can be brought within 0.01 ps of its balance. The step also
+moves the located transitions: the residue at M0 read -1.64 ps at 5 ps,
+-1.17 ps at 2 ps and +0.69 ps at 10 ps for the same dt.
+
+41 Metastable points placed from the latch's early difference
+=============================================================
+
+The first metastable bench placed its points from the secant of two probes'
+latch differences, read at the latest time at which both still grew
+linearly. At M1 at tt that balance lay 0.034 ps above the one that the
+decisions gave, and the runs meant for -0.03 and -0.01 ps decided the other
+way. M1's inputs come by a line and a bypass with differently shaped edges,
+and its latch difference can change sign in the first 60 ps. The points are
+now placed by a fit of the latch's resolution law, t = a - tau ln|dt - z|, to
+the runs already made: the 1, 0.3 and 0.1 ps runs go either side of the
+probes' balance, the fit of those six places the 0.03 ps runs and the fit of
+eight the 0.01 ps runs. A run counts only when its resolution time puts the
+latch within twice its separation, and is run again otherwise.
+
+42 Conversion time read at a coarse step
+========================================
+
+A conversion to +31.5 LSB at tt ran 3.892 ns to completion at the sweep's
+100 ps largest step and 3.800 ns at 5 ps. At the coarse step the slow Tm
+edges are integrated with too few points. The conversion time over the whole
+range is taken from 5 ps runs in the converter bench.
+
+43 Cost of a conversion
+=======================
+
+Three ways to shorten a final run after its deciding cell has decided gave
+little or failed. A looser tolerance set between a stop and a resume saved 3%
+of the iterations at a 5 ps step, because the steps follow the edges, and at
+reltol 1e-3 a run ended on a time step too small. A run split in two, the
+second half restarted from the first half's node voltages at a 20 ps step with
+the logic re-armed, took as many iterations as the whole run. About 90% of a
+run's CPU goes to evaluating the kit's MOS models, so the cost follows the
+number of devices times the number of time points. The savings came instead
+from runs that stop at the deciding cell on a core without the cells below
+it, searches that start from the model and close by secant, one cycle for the
+periodic state, and fewer runs again.

@@ -142,11 +142,12 @@ class Signoff:
     vdd: float
     temp: float
     seed: int = None  # empty outside a mismatch sample
+    process: str = ""
 
 
 def signoff_environment(environment=None):
     environment = os.environ if environment is None else environment
-    names = ("HEADER", "NETLIST", "DIR", "CORNER", "VDD", "TEMP")
+    names = ("HEADER", "NETLIST", "DIR", "CORNER", "PROCESS", "VDD", "TEMP")
     missing = [f"SIGNOFF_{name}" for name in names + ("SEED",) if f"SIGNOFF_{name}" not in environment]
     missing += [f"SIGNOFF_{name}" for name in names if f"SIGNOFF_{name}" not in missing and not environment[f"SIGNOFF_{name}"]]
     if missing:
@@ -156,7 +157,7 @@ def signoff_environment(environment=None):
         return Signoff(header=Path(value["HEADER"]), netlist=Path(value["NETLIST"]),
                        folder=Path(value["DIR"]), corner=value["CORNER"],
                        vdd=float(value["VDD"]), temp=float(value["TEMP"]),
-                       seed=int(value["SEED"]) if value["SEED"] else None)
+                       seed=int(value["SEED"]) if value["SEED"] else None, process=value["PROCESS"])
     except ValueError as error:
         raise SignoffError(f"unreadable signoff setting: {error}") from None
 

@@ -18,6 +18,7 @@ SIGNOFF = {
     "SIGNOFF_NETLIST": "/run/netlist.spice",
     "SIGNOFF_DIR":     "/run",
     "SIGNOFF_CORNER":  "ss_cold",
+    "SIGNOFF_PROCESS": "ss",
     "SIGNOFF_VDD":     "1.08",
     "SIGNOFF_TEMP":    "-40",
     "SIGNOFF_SEED":    "7",
