@@ -45,7 +45,9 @@ demo: all
 #-------------------------------------------------------------------------------
 test: all pytest signoff
 
-pytest: all
+# The tests need the co-simulated logic and its cell netlist, not the layout
+# or the flow.
+pytest: venv cosim logic-netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
