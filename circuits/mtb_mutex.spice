@@ -22,11 +22,18 @@ xnc2  n2   n1   sa2  vss  sg13_lv_nmos  w=3.00u  l=0.25u  ng=2
 xna2  sa2  b    vss  vss  sg13_lv_nmos  w=2.00u  l=0.13u  ng=1
 
 * The restore devices are weak on purpose. When the earlier event falls first,
-* the grant passes to the later one only after 0.9 ns (ff_cold) to 2 ns
-* (ss_hot), by when the later event of an in-range interval has fallen too.
-* With a quick hand-over the later event was routed back into the lines after
-* Tm had already passed the fall, and the glitches cost about 1 pJ a
-* conversion at tt (dt = 150 ps).
+* the grant passes to the later one after 0.9 ns (ff_cold) to 2 ns (ss_hot),
+* 1.3 ns at tt and 1.7 ns at ss_cold. With a quick hand-over the later event
+* was routed back into the lines at every interval, and the pulses cost about
+* 1 pJ a conversion at tt (dt = 150 ps).
+* The hand-over does not always wait for the later event. An event that comes
+* through a line falls late, because the pairs' inactive edge is slow. At
+* ss_cold M4 hands over 0.15 ns before it near dt = 0, where the select still
+* crosses mid-rail with the later Tm output and line 4 sees 40 mV, and for
+* intervals of 0.6 to 0.85 ns a full pulse enters line 3, 2 or 1. At tt the
+* worst seen is a 0.3 V bump on line 2 (dt = 0.6 ns). The code is captured
+* before any hand-over, and the pulse ends with the later event: every trace
+* is low 6.0 ns after it at ss_cold.
 
 * metastability filter
 xpf1  f1   n1   n2   vdd  sg13_lv_pmos  w=0.70u  l=0.13u  ng=1
