@@ -20,15 +20,15 @@
 .subckt mtb_tm in out vdd vss
 
 * input stage, takes the edge ahead of the MUTEX decision
-xn1   m1   in   vss  vss  sg13_lv_nmos  w=1.10u  l=0.13u  ng=1
-xp1   m1   in   vdd  vdd  sg13_lv_pmos  w=1.40u  l=0.13u  ng=1
+xn1   m1   in   vss  vss  sg13_lv_nmos  w=1.10u  l=0.13u  ng=1   $ low threshold, switches before the MUTEX kicks back
+xp1   m1   in   vdd  vdd  sg13_lv_pmos  w=1.40u  l=0.13u  ng=1   $ carries the fall, wider would load the cell input
 
 * slow rise of m2
 xp2a  p2a  m1   vdd  vdd  sg13_lv_pmos  w=0.63u  l=0.13u  ng=1   $ stack width trims Tm
 xp2b  p2b  m1   p2a  vdd  sg13_lv_pmos  w=0.63u  l=0.13u  ng=1
 xp2c  p2c  m1   p2b  vdd  sg13_lv_pmos  w=0.63u  l=0.13u  ng=1
 xp2d  m2   m1   p2c  vdd  sg13_lv_pmos  w=0.63u  l=0.13u  ng=1
-xn2   m2   m1   vss  vss  sg13_lv_nmos  w=1.50u  l=0.13u  ng=1
+xn2   m2   m1   vss  vss  sg13_lv_nmos  w=1.50u  l=0.13u  ng=1   $ fast fall of m2
 
 * stack holders, gated by the chain input so that they let go first
 xh2a  p2a  in   vdd  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1   $ least load on the cell input
@@ -36,7 +36,7 @@ xh2b  p2b  in   vdd  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
 xh2c  p2c  in   vdd  vdd  sg13_lv_pmos  w=0.15u  l=0.13u  ng=1
 
 * slow fall of m3
-xn3a  n3a  m2   vss  vss  sg13_lv_nmos  w=0.80u  l=0.13u  ng=1
+xn3a  n3a  m2   vss  vss  sg13_lv_nmos  w=0.80u  l=0.13u  ng=1   $ set by the slow m2, Tm moves little with it
 xn3b  m3   m2   n3a  vss  sg13_lv_nmos  w=0.80u  l=0.13u  ng=1
 xp3   m3   m2   vdd  vdd  sg13_lv_pmos  w=1.80u  l=0.13u  ng=2   $ fall into the larger output stage
 xh3   n3a  m1   vss  vss  sg13_lv_nmos  w=0.15u  l=0.13u  ng=1   $ off as m1 falls, before m2 rises
