@@ -12,15 +12,10 @@
 # with it. The nominal path differences and latch offsets are left out,
 # which makes the two codes' figures equal, so the figure is printed once.
 
-import os
 import sys
 from pathlib import Path
 
-# One BLAS thread. With a thread for every core, importing numpy and scipy
-# took about a second more CPU, a sixth of a sample.
-os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
-
-from mtb import cellpath, periodic, spice, wave  # noqa: E402
+from mtb import cellpath, periodic, spice, wave
 
 ROOT = Path.cwd()
 

@@ -537,3 +537,135 @@ number of devices times the number of time points. The savings came instead
 from runs that stop at the deciding cell on a core without the cells below
 it, searches that start from the model and close by secant, one cycle for the
 periodic state, and fewer runs again.
+
+44 Tm stack nodes held past the rails
+=====================================
+
+The falling edge left the inner nodes of both idle Tm stacks past the rails,
+p2b at 1.73 V and n3a at -0.37 V at ff_cold with vdd at 1.32 V, and they held
+there for the 12.5 ns to the next rising edge. Tm was then 9% shorter from the
+second cycle on (701 against 766 ps at ss_cold), and in operation only 1.25
+times the latch's resolution of a 1 ps separation plus the select settling,
+below the 1.3 that the timing asks for. The MUTEX's inner nodes sa1 and sa2
+also differ between the idle and the periodic state (0.95 against 0.72 V at
+ss_cold). Minimum-size holders now clamp each stack node to its rail while
+the chain idles: PMOS gated by the chain input on p2a to p2c, and an NMOS
+gated by m1 on n3a. They let go as the timed edge starts, and Tm differs by
+under 1 ps between the first and the second cycle at every corner (schematic
+cell). At ff_cold no node then goes more than 135 mV past a rail for more
+than 0.12 ns, and the largest is m2 at -179 mV for 92 ps during the rising
+edge. The kit's process specification (sections 2.1 and 2.2) allows gate
+voltages up to 1.65 V at 125 C for these devices and gives a drain-source
+breakdown of at least 2.0 V, and it states no separate limit for a node past
+a rail.
+
+45 Sharper Tm edge
+==================
+
+Tm's timed output rose 291 ps 10-90% at ss_cold. Two more inverters after the
+slow stages gave an 89 ps edge and 25% less path mismatch over 100 samples at
+tt, but each inverter adds about 40 ps to the falling edge at ss_cold, which
+went to 270 to 300 ps, lengthened the relaxation by 0.43 ns at dt = +-5 ns
+and raised the chain's energy by 27%. The chain keeps four stages, with the
+output PMOS widened from 1 to 2.4 um: 122 ps 10-90% at ss_cold and a 199 ps
+fall. The edge at the next pair's threshold is then set by the multiplexer's
+transmission gates, 6.0 mV/ps at ss_cold, and an 8 um output PMOS raised it
+only to 8.7 mV/ps. The cell's path sigma did not move (9.11 against 9.19 ps
+over 100 samples at tt): it is set by the stack currents and by the stage
+that reads the slow node m2.
+
+46 Lines of the cell mismatch bench
+===================================
+
+Driven from a kit buffer, the slow pair read 0.68 LSB over E1's pass pair,
+against 0.85 LSB when driven from a multiplexer, because its first inverter
+sees the input edge. Each line and its bypass are now driven through a
+multiplexer and end at the next cell's input pairs with that cell's loads.
+The line run's operating point took half of the run by gmin stepping, and a
+plain Newton start failed; it now starts from node sets taken from the
+cell's idle state. Over 30 samples the lines alone give the widths of codes
+0 and -1 a sigma of 0.23 LSB at tt (line pairs 0.21, cell-input pairs 0.12),
+twice the 0.12 LSB that the third review estimated.
+
+47 MUTEX hand-over ahead of the later event
+===========================================
+
+The MUTEX's comment said that its weak restore hands the grant over only
+once the later event has fallen. The later event reaches a cell through a
+line, whose falling edge is slow, and falls up to 2.4 ns after the earlier
+one. At ss_cold M4 hands over 0.15 ns before it near dt = 0, where its select
+crosses mid-rail within about 25 ps of the later Tm output and line 4 sees
+40 mV; for intervals of 0.6 to 0.85 ns a full pulse enters line 3, 2 or 1.
+No code changes, since the code is captured before any hand-over, and every
+pulse ends with the later event: all traces are low 6.0 ns after it at
+ss_cold (schematic core). A hand-over slow enough to wait would need a latch
+about 1.85 times slower to restore at ss_cold, where E0's grant already falls
+8.1 ns after the later input at dt = +5 ns, so the comment was corrected
+instead.
+
+48 Noise of the blocks at their trip points
+===========================================
+
+.noise of a whole Tm chain with its input at the trip point gave 8 V rms:
+every stage sits at its threshold there, and the chain's gain multiplies the
+early stages' noise far beyond what an edge sees. The model now counts at
+each timed node only the devices that drive it, through its stack nodes, and
+divides by that node's slope in the block's own edge run. The device totals
+of ngspice's summary exceed the total output noise for the kit's MOS models
+(2.61 against 2.05 mV for the unit pair), while the single sources add up, so
+the sources are summed and a difference of more than 0.1% fails. At ss_cold
+the Tm chain's DC gain is near a million, and a voltage passed on in the
+control language keeps six digits, which left the output at 0.23 V instead
+of vdd/2; the bias is now a swept source to about 1 uV and a second source
+in series for the rest.
+
+49 Latch offsets to 0.05 ps
+===========================
+
+Searched from the idle, the symmetric latch of cell 5 was balanced within
+what the simulator resolves, and runs 1e-21 s apart all granted one side
+while the secant crept by ever smaller steps until its runs were spent.
+Each secant run is now kept a quarter of the target width inside the bracket,
+and the search bisects when two runs have not halved it. The latch also
+remembers its last decision in its inner nodes: its offset moves by
++-0.04 ps at tt and +-0.12 ps at ss_cold with the grant of the cycle before,
+more than the 0.05 ps target. It is searched after a cycle of each grant and
+the model takes the mean.
+
+50 Line delays of the model's array run
+=======================================
+
+Started while the previous line was still switching, the 16 LSB line read
+0.56 ps shorter at tt. Nothing couples electrically there; the other edges
+change the time steps. The lines' drivers now start one after another from
+the measured Tm and pair delays, and the run stops once both inputs of cell
+0 have risen. The array's warm-up cycle runs at a 200 ps largest step and
+reltol 1e-3, 22 s against 52 s at 50 ps and 1e-4, with every line within
+0.004 ps; at 3e-3 the Tm stack node n3a moved by 45 mV, and with the
+trapezoidal method by 250 mV.
+
+51 Per-conversion done in the flow
+==================================
+
+With the delay cells of the new done output on the completion net, the
+clock tree split the capture flops from the kept delay cell and stopped on
+ODB-0370, and lifting dont_touch for that step left a dummy load inverter
+with an open output that the netlist writer rejects. The delay chain now
+delays the capture toggle, as data. Two delay cells missed the ordering of
+done after the code at the slow corner by 0.017 ns and three left 0.056 ns
+at the fast one, so four are used; delaying done itself switched the chain
+twice a cycle (3.670 pJ at tt against 3.584 pJ). Synthesis first mapped the
+done gate to cells outside the energy bench's list, and the gate is now
+three kit cells instanced by hand, whose inputs change one at a time.
+
+52 Output constraints of the capture logic
+==========================================
+
+A maximum delay on the output ports made OpenSTA drop the data checks at
+those ports; a negative output delay with a zero-cycle setup holds them
+instead. The data check of done against the code then paired rises of done
+that cannot happen, through arm_toggle from the first-edge clock (-2.7 to
+-3.0 ns) and through valid (-1.09 ns), and the repair steps upsized cells to
+meet them. A false path from the first-edge clock to done's rise and a
+disabled arc of the done gate from valid, which rises only while the gate's
+other input is low, remove them.
