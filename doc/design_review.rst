@@ -200,3 +200,128 @@ table below lists the four findings and where each is covered.
        and +1 against the transistors), metastable bench (decision
        placement of M1 and M0).
 
+
+4 Findings on the built converter and on revision 3
+===================================================
+
+The built converter was reviewed as a design review would, by reading its
+netlists, benches, waveforms and drawn array, and the revised plan that adds
+the anti-metastability mechanism was reviewed by working its cases by hand.
+The table below lists each finding and what covers it. R23, R24 and R27 to
+R34 concern the sorted-traces core, its drawing and the 8-bit version, which
+are not built yet and stand on the pending list; the rule for each is kept
+here for the work that builds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 30 25
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R15
+     - high
+     - Every bench converted from the DC idle, while in operation the falling
+       edge leaves the Tm stack nodes past the rails and Tm 9% shorter from
+       the second cycle on.
+     - Every single conversion starts from .ic values taken at the end of
+       one 40 MHz cycle of its own circuit; holders give the stack nodes a
+       defined idle.
+     - Converter bench at every corner (tm_first_cycle_ps and
+       tm_second_cycle_ps, rail_excursion_mv over the first cycle); design
+       notes 39 and 44.
+   * - R16
+     - medium
+     - Tm's timed edge rose at 3.3 mV/ps at the next pair's threshold, so
+       threshold mismatch and noise became time about eight times more
+       than in a line.
+     - A 2.4 um output PMOS: 122 ps 10-90% at ss_cold; the stack re-trimmed
+       to 1.37 times resolution plus select settling there.
+     - Cell mismatch bench at tt and ss_cold (cell_path_sigma,
+       lock_width_sigma); design note 45.
+   * - R17
+     - medium
+     - At 0.01 ps at ss_cold the select lands inside the Tm edge and the
+       codes are right only because both traces rise together.
+     - The comments and the datasheet say so; the sorted core removes the
+       case.
+     - Metastable bench, which prints the residue at the next latch of every
+       point against its 1 ps run.
+   * - R18
+     - high
+     - The 0.01 ps points of M1 and M0 sat up to 1 ps from the latch's
+       balance, because decisions jumped between runs.
+     - A 5 ps largest step (2.5 ps at the fast process), under which the
+       residue is smooth in dt (trtol 1 was tried and left jumps of 0.1 ps);
+       0.01, 0.03, 0.1, 0.3 and 1 ps either side, placed by a fit of the
+       latch's resolution law; a near point counts only when its resolution
+       time puts the latch within twice its separation.
+     - Metastable bench at every corner (metastability row, the separation
+       reached printed for every point); design notes 40 and 41.
+   * - R19
+     - high
+     - Mismatch at the lock point gated nothing, while the model put 94%
+       of parts outside DNL +-0.5 LSB.
+     - Binding project row lock_width_sigma, at most 0.16 LSB at tt and
+       ss_cold; the Tm core keeps it on the pending list with its figure;
+       the datasheet gives the part-level yield.
+     - Cell mismatch bench (30 samples at tt and ss_cold); datasheet,
+       section 7.
+   * - R20
+     - medium
+     - The model's latch offsets were known to 1 ps, and its jitter took
+       the unit pair's noise for the whole path.
+     - Offsets to 0.05 ps, searched after a cycle of each grant; jitter from
+       each block's own .noise at its trip point over its own slope.
+     - Model bench (dnl, inl, jitter rows), converter bench
+       (model_agreement); design notes 48 and 49.
+   * - R21
+     - medium
+     - A cycle with no completion lost the next conversion too, valid
+       never fell, and the outputs were unconstrained.
+     - Arming on the inverse of the capture toggle; a per-conversion done
+       output; output constraints in the SDC.
+     - Logic bench (missed completions followed by normal conversions, done
+       in every cycle); flow bench (code_valid_ns); design notes 51 and 52.
+   * - R22
+     - low
+     - The SDC's conversion bound lay under the measured conversion time,
+       which covered +-16 LSB only.
+     - Conversion time at +-31.5 LSB in the converter bench; the SDC's bound
+       above it with margin.
+     - Converter bench (conversion_ns); flow bench.
+   * - R23
+     - high
+     - In the drawn array a cell's line and bypass inputs lie 7 to 36 um
+       apart, and 1 fF moves the next latch by 0.28 LSB.
+     - Folded lines and matched routes in the drawing of the whole core.
+     - Not built (pending: sorted-core-layout).
+   * - R24
+     - medium
+     - Nothing checks the array's matching structure.
+     - A structure check and a planted missing dummy with the drawn core.
+     - Not built (pending: sorted-core-layout).
+   * - R25
+     - low
+     - The MUTEX's comment said that the hand-over waits for the later
+       event's fall.
+     - The comment corrected with the measured cases.
+     - Design note 47.
+   * - R26
+     - high
+     - CI measured 121 to 196 CPU-minutes for the same work.
+     - Runs cut below the deciding cell, searches from the model by secant,
+       one cycle for the periodic state, one BLAS thread a command.
+     - The README's cost table, from the CI run.
+   * - R27 to R34
+     - high to medium
+     - The sorted core's relaxation, its cost, its stack order, its lines'
+       mismatch, its bend, its input-inverter sizing, its edges of
+       different kinds and its tap routes.
+     - As in the plan, with the sorted core, its drawing and the 8-bit
+       version.
+     - Not built (pending: sorted-core, sorted-core-layout, eight-bit).
+       The cell mismatch bench already measures the lines' share of
+       lock_width_sigma (R30): 0.23 LSB at tt, against 0.12 estimated.
