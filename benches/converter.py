@@ -65,12 +65,13 @@ def main_bench():
     # conversion time over the whole range, at its ends
     zero = found[0]
     ends = [Conversion(bench, zero + value * lsb, until=0) for value in ENDS]
-    conversion = max(searches.completions + [run.completion() for run in ends])
+    completions = searches.completions + [run.completion() for run in ends]
 
     spice.print_figure("lsb_ps", lsb * 1e12)
     for k in sorted(terr):
         spice.print_figure("terr_lsb", terr[k])
-    spice.print_figure("conversion_ns", conversion * 1e9)
+    spice.print_figure("conversion_ns", max(completions) * 1e9)
+    spice.print_figure("conversion_min_ns", min(completions) * 1e9)
     print(f"transitions (ps): {', '.join(f'{k:+d} {found[k] * 1e12:.2f}' for k in sorted(found))}; "
           f"{bench.runs} runs", flush=True)
     print("conversion time at the range's ends (ns): "

@@ -8,12 +8,12 @@ current_design mtb_logic
 # ff_cold and longest at ss_cold. The grants hand over after the first
 # falling input edge, half a period after the first rising one.
 #
-# conversion_max is an estimate of the full-range conversion at ss_cold with a
-# 15% margin. The converter bench of the CI run of commit 79fb676 (extracted
-# array) measured 6.24 ns over +-16 LSB, and an edge 31.5 LSB later adds about
-# 0.35 ns, 6.6 ns in all. Replace the estimate once the full range is measured.
+# The bounds hold the converter bench's conversions with a margin. Its runs
+# from the periodic state, the range's ends at +-31.5 LSB among them, took
+# 2.29 ns at the least (ff_cold, near dt = 0) and 6.31 ns at the most
+# (ss_cold, at the ends), in the CI run of commit bb58473 (extracted array).
 set period          25.0
-set conversion_min  2.4
+set conversion_min  2.1
 set conversion_max  7.6
 set hand_over       [expr {$period / 2 - $conversion_max}]
 
