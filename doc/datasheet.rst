@@ -85,7 +85,7 @@ of cells is drawn below.
     q1[5:0], q2[0], S and R (each through sg13g2_buf_1)
         --> mtb_logic: armed by the first input edge, capture on the
             completion (q1[0] or q2[0]) delayed by sg13g2_dlygate4sd3_1,
-            Gray decode --> code[5:0], valid
+            Gray decode --> code[5:0], valid, done
 
 2 Pins
 ======
@@ -111,6 +111,11 @@ The pins of the converter are listed below.
    * - code[5:0]
      - output
      - Two's complement code, floor(dt/LSB), held until the next capture
+   * - done
+     - output
+     - High from the capture of a conversion to the next cycle's first
+       rising input edge, after the code has settled; low through a cycle
+       whose completion never comes
    * - valid
      - output
      - High once the first conversion after reset has been captured
@@ -150,22 +155,32 @@ that the results of section 4 use follow in the next table.
    * - Interval range
      - dt within +-32 LSB converts, and intervals beyond it give -32 or +31
        (sweep bench at +-1, +-3 and +-5 ns at tt and at +-5 ns at the other
-       corners, CI run of commit 79fb676, extracted array)
+       corners, CI run of commit 4ed9816, extracted array)
    * - Conversion time, first input edge to completion
-     - 3.75 ns at tt, 6.07 ns at ss_hot, 6.24 ns at ss_cold, 2.44 ns at
-       ff_cold (converter bench, CI run of commit 79fb676, extracted array)
+     - Over the whole range, the ends at +-31.5 LSB included: 3.50 to
+       3.83 ns at tt, 5.59 to 6.07 ns at ss_hot, 5.81 to 6.31 ns at ss_cold,
+       2.29 to 2.53 ns at ff_cold (converter bench, CI run of commit 4ed9816,
+       extracted array, from the periodic state). The constraints of the
+       logic take 2.1 and 7.6 ns as the bounds
    * - Capture after completion
      - The delay of sg13g2_dlygate4sd3_1 in the kit's Liberty files, 0.42 ns
        at tt, 0.65 ns at ss_hot and 0.29 ns at ff_cold (as read by the logic
        bench, CI run of commit 14215f5)
+   * - Code valid after completion
+     - 2.22 ns at the slow corner and 0.93 ns at the fast one; done rises
+       3.56 to 4.05 ns and 1.53 to 1.71 ns after the completion, at least
+       0.3 ns after the last code bit, and falls within 0.63 ns of the next
+       first rising input edge (OpenSTA on the routed logic with a 5% derate,
+       CI run of commit 4ed9816). Read the code on the rising edge of done
    * - Inputs high
      - Both inputs must stay high until the conversion has completed
    * - Relaxation, later falling input edge to all traces low
      - Must end before the next cycle's first rising edge. At dt = +-5 ns
-       both inputs are low for 7.5 ns, and the conversions that followed the
-       +-5 ns points of the sweep came out exact at ss_hot, ss_cold and
-       ff_cold (CI run of commit 79fb676, extracted array). The relaxation
-       time itself was not measured directly.
+       both inputs are low for 7.5 ns. Every trace was low 6.0 ns after the
+       later falling edge at ss_cold and within 6.26 ns at dt = +-5 ns
+       (schematic core, single runs), and the conversions that followed the
+       +-5 ns points of the sweep came out exact at every corner (CI run of
+       commit 4ed9816, extracted array)
 
 The corners are given below. Each uses the sg13_lv MOS models of its process
 and the resistor, capacitor and HBT models named.
@@ -223,15 +238,17 @@ project's own. The rows measure the following.
    * - offset_sigma
      - Sigma of the zero-crossing offset over 30 fixed-seed mismatch samples
    * - metastability
-     - Code error for inputs 0.01 to 1 ps either side of the decisions of
-       M5, M1 and M0
+     - Code error for inputs 0.01, 0.03, 0.1, 0.3 and 1 ps either side of
+       the decisions of M5, M1 and M0, each near point held by its
+       resolution time to within twice its separation at the latch
    * - inl, dnl, dnl_stretch
      - INL and DNL over +-32 LSB from the model, largest of each sign
    * - model_agreement
      - Model minus extracted transistors at the -16, -8, -1, +1, +8 and
        +16 LSB transitions
    * - jitter
-     - Input-referred jitter, an estimate from .noise of the unit pair
+     - Input-referred jitter, an estimate from .noise of every block on the
+       path
    * - energy
      - Supply energy per conversion at 40 MHz, relaxation and logic included
    * - function_typ, function
@@ -250,6 +267,11 @@ project's own. The rows measure the following.
    * - cell_path_sigma
      - Sigma of one cell's path difference (Tm_a - Tm_b with line against
        pass) over 30 fixed-seed mismatch samples of a schematic cell
+   * - lock_width_sigma
+     - Sigma of the widths of codes 0 and -1, the PLL's lock point, over 30
+       fixed-seed samples at tt and at ss_cold: each line's delay over its
+       bypass and one cell's path difference, scaled by the square root of
+       five, combined through the model
    * - line16_lsb
      - Delay of the 16 LSB line over its bypass, divided by 16, in the drawn
        array alone
@@ -257,7 +279,8 @@ project's own. The rows measure the following.
 In the column From, "extracted array" means the drawn array from its
 extracted netlist (capacitance only) with every other block from its
 schematic, "schematic cell" one cell with its input and output pairs from
-their schematics, and "model" the error model with parameters from block runs
+their schematics, "schematic cell and lines" that cell and every line with
+its next cell's input pairs and loads, and "model" the error model with parameters from block runs
 at the same corner. The table is written by ``make datasheet`` from the bench
 logs of the run, and a run that lacks a bench or a figure gives no table.
 
@@ -266,19 +289,27 @@ logs of the run, and a run that lacks a bench or a figure gives no table.
 The model places each transition where the residue at its deciding latch
 equals that latch's offset, from each line's delay over its bypass in the
 extracted array, each cell's switched multiplexer path difference with either
-trace granted, and the latch offsets, all from block runs at the same corner.
-Its jitter is an estimate from .noise: the unit pair's output noise at its
-trip point over the slope of its rising edge, scaled by the square root of
-the number of pair delays that both traces cross before cell 0.
+trace granted, and the latch offsets to 0.05 ps, all from block runs at the
+same corner, each from the periodic state of its own circuit. Its jitter is
+an estimate from .noise: for every block that the two traces cross up to cell
+0 (input buffers, cell-input pairs, Tm chains, multiplexers, line pairs and
+the latch), the noise at each timed node at its trip point over the slope of
+that node's edge there, summed as variances. The slow stack node of Tm, which
+rises at 3.0 mV/ps at tt, gives 96% of it, and the estimate reads 0.128 LSB
+rms at tt and 0.138 LSB rms at ss_hot (model bench, CI run of commit 4ed9816).
+
+Each corner's 63 transition times of the model follow (``make datasheet``).
+
+.. include:: transitions.rst
 
 5 Curves
 ========
 
 The curves are drawn by ``make datasheet`` from the same CI run as the table,
 whose commit each title names. The codes of the sweep bench are shown below
-against the ideal staircase of that corner's own LSB and zero. At tt the four
+against the ideal staircase of that corner's own LSB and zero. At tt the three
 codes that missed by one lie next to zero, at the points 0.1 LSB outside the
-transitions at -2, -1, +1 and +2, on the side of zero.
+transitions at -2, -1 and +2, on the side away from zero.
 
 .. image:: codes_corners.png
 
@@ -295,8 +326,8 @@ are shown below for each corner, with the specification's LSB limits dashed.
 
 The supply current and the energy drawn over the five conversion cycles of the
 energy bench at tt are shown below, each from its first input edge. In the CI
-run of commit 79fb676 (extracted array, routed logic in kit cells) each cycle
-drew 3.36 to 3.53 pJ, of which 2.12 to 2.32 pJ came before the later input
+run of commit 4ed9816 (extracted array, routed logic in kit cells) each cycle
+drew 3.55 to 3.72 pJ, of which 2.29 to 2.49 pJ came before the later input
 fell. The rest is drawn in the grant hand-over that follows the first falling
 input edge and in relaxation. The current fell below 10 uA, some 30 times the
 idle leakage, within 4.5 to 5.2 ns of the later falling input edge.
@@ -305,8 +336,8 @@ idle leakage, within 4.5 to 5.2 ns of the later falling input edge.
 
 The drawn array is shown below (``make layout-picture``). Units sit in rows of
 one orientation, each line in a contiguous run, with dummy units at the row
-ends and a dummy row above and below. In the CI run of commit 79fb676 it passed
-DRC with no violation and LVS with 135 devices and 26 ports, in 1706 um2.
+ends and a dummy row above and below. In the CI run of commit 4ed9816 it passed
+DRC with no violation and LVS, in 1706 um2.
 
 .. image:: mtb_dline.png
 
@@ -344,8 +375,8 @@ schematic runs at the corner named, unless a CI run is named.
    * - LSB
      - One pair, 24.98 ps (24.4 ps at best), against 99.2 ps for a
        symmetric pair
-     - Half a unit pair, 20.30 ps at tt and 14.67 to 30.68 ps over the
-       corners (converter bench, CI run of commit 79fb676, extracted array)
+     - Half a unit pair, 20.31 ps at tt and 14.75 to 30.47 ps over the
+       corners (converter bench, CI run of commit 4ed9816, extracted array)
      - A whole pair spreads too far over the corners for the 14 to 32 ps
        limits, as explained below
    * - 1 LSB line
@@ -354,11 +385,15 @@ schematic runs at the corner named, unless a CI run is named.
      - The LSB is half a pair, so only a difference of pairs gives one LSB
    * - Matching delay Tm
      - 500 ps, in the earlier design that the reference cites
-     - 463 ps at tt, 766 ps at ss_cold and 299 ps at ff_cold, in stacks of
-       minimum-length devices with a fast falling edge (194 ps at ss)
-     - Tm is set to 1.3 times the latch's resolution of a 1 ps separation
-       plus the select settling at ss_cold (509 ps and 62 ps), and follows
-       the latch over corners
+     - 465 ps at tt, 744 ps at ss_hot, 772 ps at ss_cold and 302 ps at
+       ff_cold in the second 40 MHz cycle (converter bench, CI run of commit
+       4ed9816), in stacks of minimum-length devices whose inner nodes are
+       held at the rails in idle, with a 2.4 um output PMOS (122 ps 10-90%
+       at ss_cold) and a fast falling edge (199 ps at ss)
+     - Tm is 1.37 times the latch's resolution of a 1 ps separation plus
+       the select settling at ss_cold (500 ps and 63 ps, schematic cell),
+       above the 1.3 that the timing asks for, and follows the latch over
+       corners
    * - Multiplexer
      - No sizes given. A pair of multiplexers is counted at 28 transistors
        (section III)
@@ -404,59 +439,66 @@ so the MUTEX sees the same load on both outputs.
 7 Known limits
 ==============
 
-**Tm mismatch.** The transition at 0 is decided by M5 ahead of every Tm, while
-the +1 transition carries Tm_a - Tm_b of all five cells. The sigma of one
-cell's path difference is 0.343 LSB against the stretch target of 0.10 LSB
-(cell mismatch bench, 30 samples at tt, CI runs of commits 8a52df5 and
-79fb676, schematic cell). The architecture (revision 2, section 4) estimates that no Tm chain
-within the energy budget brings it to 0.10 LSB. The dnl row is judged on the
-nominal model, as the specification words it, so this term is not in the table
-of section 4.
+**Mismatch at the lock point.** The transition at 0 is decided by M5 ahead of
+every Tm, while the +1 transition carries Tm_a - Tm_b of all five cells and
+every line. The sigma of one cell's path difference is 0.402 LSB against the
+stretch target of 0.10 LSB, and the widths of codes 0 and -1, the PLL's lock
+point, have a sigma of 0.948 LSB at tt and 1.107 LSB at ss_cold against the
+project row lock_width_sigma of 0.16 LSB (cell mismatch bench, 30 samples at
+each corner, CI run of commit 4ed9816, schematic cell and lines). The row is
+open on the pending list. Sharpening Tm's timed edge did not lower the cell's
+sigma (design note 45), and the lines alone give about 0.23 LSB of the
+width's sigma (design note 46). The dnl row is judged on the nominal model,
+as the specification words it, so this term is not in the table of section 4.
 
-The model gives the DNL that this sigma leaves, in the table below (model with
-the extracted array's parameters at each corner). Each cell's path difference
-is drawn with this sigma and enters a transition with one sign where the cell
-grants trace a and the other where it grants trace b, and the width of a code
-takes every cell of both its transitions. Code 0 and code -1 carry all five
-cells, so their width has a sigma of the square root of 5 times the cell's,
-and a missing code 0 or -1 is not rare: the last column gives the chance that
-code 0 has no width, from the same figures with the width taken as normal.
+The model gives the DNL that these sigmas leave, in the tables below (model
+with the extracted array's parameters at each corner). Each cell's path
+difference is drawn with its sigma and enters a transition with one sign
+where the cell grants trace a and the other where it grants trace b, and each
+line's delay with its own. The last columns come from 4000 parts drawn with a
+fixed seed: only about 2% of parts hold DNL within +-0.5 LSB, and about one
+part in five lacks code 0 or code -1.
 
 .. include:: mismatch.rst
 
 The anti-metastability mechanism that removes Tm, which follows this version,
-removes the term.
+removes the cells' term, and its line and cell-input pairs must match better
+to meet the row.
 
-**Relaxation.** The time from the later falling input edge to all traces low
-was not measured directly. Two results bear on it. The conversions that
-followed the +-5 ns points came out exact at ss_hot, ss_cold and ff_cold, where
-both inputs are low for 7.5 ns (CI run of commit 79fb676, extracted array). At
-tt the conversion after +5 ns is one of the four codes that missed by one near
-zero, so it does not show relaxation apart from that error. In the energy bench
-at tt the supply current fell below 10 uA within 5.2 ns of the later falling
-input edge (CI run of commit 79fb676, extracted array). That bounds the
-switching, not the trace levels, and holds for intervals up to 445 ps only.
+**Metastability at ss_cold.** At 0.01 ps from a decision the latch resolves
+in about 0.9 ns at ss_cold, after Tm (0.77 ns) has started its edge, so the
+select lands inside the edge that it routes. The metastable bench shows the
+residue at the next latch moved by up to 0.31 ps against its 1 ps run (M1 to
+M0, CI run of commit 4ed9816); the codes stay within one LSB because both
+traces are late together. The points meant for 0.01 ps reached the latch at
+0.002 to 0.019 ps at every corner, shown by their resolution times.
 
-**Codes next to zero at tt.** In the sweep at tt, four of 24 codes missed by
-one (CI run of commit 79fb676, extracted array), at the points 0.1 LSB outside
-the transitions at -2, -1, +1 and +2, on the side of zero. Those transitions
-lie nearer zero than ideal. The converter bench, converting single intervals
-from idle, placed -1 and +1 at -18.51 and +18.43 ps against an LSB of 20.30 ps,
-0.09 LSB nearer zero (same run, extracted array), where the model puts them
-0.04 and 0.02 LSB nearer zero. Codes 0 and -1 are therefore about 0.1 LSB
-narrow in transistors, and ``make linearity`` shows the wider spread of the
-transistors' DNL at tt against the model's (section 8). In the sweep's cycles
-the same transitions lay more than 0.1 LSB nearer zero, a difference between
-cycles and single conversions that was not looked into. The function rows
-allow one LSB and are met.
+**Relaxation.** In single runs of the schematic core every trace was low
+6.0 ns after the later falling input edge at ss_cold, and 6.26 ns at ss_cold
+and 6.21 ns at ss_hot at dt = +-5 ns, where both inputs are low for 7.5 ns.
+The conversions that followed the +-5 ns points of the sweep came out exact
+at every corner (CI run of commit 4ed9816, extracted array). When the earlier
+event falls first, the MUTEX can hand its grant over before the later event
+has fallen, and at ss_cold a full pulse then enters a short line for
+intervals of 0.6 to 0.85 ns; it ends with the later event, after the code
+has been captured (design note 47).
 
-**Rows out of reach.** No row of the specification has been declared out of
-reach. A row that a run misses shows a negative margin in the table of
+**Codes next to zero at tt.** In the sweep at tt, three of 24 codes missed by
+one (CI run of commit 4ed9816, extracted array), at the points 0.1 LSB outside
+the transitions at -2, -1 and +2, on the side away from zero. The converter
+bench located -1 and +1 at -21.54 and +21.84 ps against an LSB of 20.31 ps,
+so codes 0 and -1 are each about 0.07 LSB wider than ideal, and the model
+puts them within 0.03 LSB of that. The 1 LSB line reads 0.91 LSB with the
+sharper Tm edge. The function rows allow one LSB and are met.
+
+**Rows out of reach.** No row has been declared out of reach.
+lock_width_sigma is missed and stands open on the pending list with its
+figure, and a run that misses a row shows a negative margin in the table of
 section 4.
 
-**Untrimmed LSB and offset.** The converter has no trim. Its LSB lies 4.8%
-above 14 ps at ff_cold and 4.1% below 32 ps at ss_cold (converter bench, CI run
-of commit 79fb676, extracted array), and its zero-crossing offset is not
+**Untrimmed LSB and offset.** The converter has no trim. Its LSB lies 5.3%
+above 14 ps at ff_cold and 4.8% below 32 ps at ss_cold (converter bench, CI
+run of commit 4ed9816, extracted array), and its zero-crossing offset is not
 corrected.
 
 8 Linearity in transistors
@@ -466,7 +508,9 @@ corrected.
 and ss_cold, outside the sign-off, and compares them with the model from the
 same run's own block runs. Its record follows, with any transition that was
 not located. The DNL of each code is drawn below, transistors as points and
-the model as a line.
+the model as a line. The record is of commit 79fb676, before the benches
+started from the periodic state and before the Tm holders and the sharper Tm
+edge; it was not run again for this version.
 
 .. include:: linearity.rst
 

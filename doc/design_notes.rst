@@ -496,7 +496,11 @@ trtol 1 the jumps grew to 0.1 ps and the run took twice as long, and at a
 largest step at 5 ps the steps follow the limit, and the residue moves by
 0.0101 to 0.0102 ps for each 0.01 ps of dt, at 18% more time points than
 10 ps. Every single conversion now runs at 5 ps, so searches close by secant
-and a latch can be brought within 0.01 ps of its balance. The step also
+and a latch can be brought within 0.01 ps of its balance. At ff_cold the
+edges are sharper, and at 5 ps and at 3.5 ps M1's residue still jumped by up
+to 0.1 ps between runs 0.01 ps apart, so the metastable bench takes 2.5 ps
+at the fast process, where it moves by 0.0095 to 0.0106 ps for each 0.01 ps
+of dt. The step also
 moves the located transitions: the residue at M0 read -1.64 ps at 5 ps,
 -1.17 ps at 2 ps and +0.69 ps at 10 ps for the same dt.
 
@@ -512,8 +516,12 @@ and its latch difference can change sign in the first 60 ps. The points are
 now placed by a fit of the latch's resolution law, t = a - tau ln|dt - z|, to
 the runs already made: the 1, 0.3 and 0.1 ps runs go either side of the
 probes' balance, the fit of those six places the 0.03 ps runs and the fit of
-eight the 0.01 ps runs. A run counts only when its resolution time puts the
-latch within twice its separation, and is run again otherwise.
+eight the 0.01 ps runs. A run at 0.03 ps or less counts only when its
+resolution time puts the latch within twice its separation, and is run again
+otherwise. At ff_cold the same test failed the 0.1 ps run of M1, which read
+0.22 ps by the law although it lay 0.1 ps from the fitted balance, four times
+over: the 1 ps run already leaves the latch's linear range there. Runs at
+0.1 ps and more now count by their distance from the fitted balance.
 
 42 Conversion time read at a coarse step
 ========================================

@@ -323,5 +323,6 @@ here for the work that builds them.
      - As in the plan, with the sorted core, its drawing and the 8-bit
        version.
      - Not built (pending: sorted-core, sorted-core-layout, eight-bit).
-       The cell mismatch bench already measures the lines' share of
-       lock_width_sigma (R30): 0.23 LSB at tt, against 0.12 estimated.
+       The cell mismatch bench already measures the lines with each sample
+       (R30); they give about 0.23 LSB of lock_width_sigma at tt against the
+       0.12 estimated (design note 46).
