@@ -153,8 +153,8 @@ def test_garbled_block_wave_fails(tmp_path):
 # latch runs
 # ------------------------------------------------------------------------------
 
-def latch_record(tmp_path, key, a_time, b_time, grant, lead=0.1):
-    """Inputs rising at the given times, the latch nodes parting by lead V
+def latch_record(tmp_path, key, a_time, b_time, grant, swing=0.1):
+    """Inputs rising at the given times, the latch nodes parting by swing V
     over the 30 ps after the later input, towards the grant."""
     ca, cb, q1, q2, n1, n2 = blocks.latch_nodes(key)
     later = max(a_time, b_time)
@@ -163,7 +163,7 @@ def latch_record(tmp_path, key, a_time, b_time, grant, lead=0.1):
                cb: np.clip((times - b_time) / RAMP + 0.5, 0, 1) * VDD,
                q1: np.where(times > 0.8e-9, VDD, 0.0) if grant in ("a", "both") else np.zeros_like(times),
                q2: np.where(times > 0.8e-9, VDD, 0.0) if grant in ("b", "both") else np.zeros_like(times)}
-    part = lead * np.clip((times - later) / 30e-12, 0, 1) * (1 if grant == "a" else -1)
+    part = swing * np.clip((times - later) / 30e-12, 0, 1) * (1 if grant == "a" else -1)
     columns[n1] = 0.6 - part / 2
     columns[n2] = 0.6 + part / 2
     nodes = list(columns)
