@@ -206,8 +206,7 @@ class Bench:
                           f"vrst_n  rst_n  0  pwl(0 0 {release:.4e} 0 {release + EDGE:.4e} {{vdd}})",
                           f"xlogic {ports} mtb_logic_routed"])
 
-    def deck(self, s_rises, r_rises, stop, saves, logic="", stages=(), settle=0.0, high=HIGH, lowest=0,
-             periodic_start=True):
+    def deck(self, s_rises, r_rises, stop, saves, logic="", stages=(), settle=0.0, high=HIGH, lowest=0):
         """A transient of the core cut below the lowest cell. It ends at stop,
         or once each stage in turn has seen one of its conditions hold and a
         further settle time has passed. A stage is a list of conditions, or
@@ -234,7 +233,7 @@ class Bench:
             node if node.startswith("i(") else f"v({node})" for node in saves))
         lines = [
             *self.circuit(s_rises, r_rises, logic, high, lowest),
-            *self.start(logic, lowest, periodic_start),
+            *self.start(lowest),
             f".tran {self.step:.4e} {stop:.6e} 0 {self.step:.4e}",
             ".control",
             *control,
@@ -268,7 +267,7 @@ class Bench:
             "",
         ]
 
-    def start(self, logic, lowest=0, periodic_start=True):
+    def start(self, lowest=0):
         """How a run finds its operating point. A single conversion starts
         from the periodic state. The benches that run many cycles with a
         looser tolerance start idle and go straight to gmin stepping: with
@@ -276,9 +275,7 @@ class Bench:
         too small after its first pause."""
         if self.reltol:
             return [".option noopiter", f".option reltol={self.reltol:g}"]
-        if periodic_start:
-            return [f".include {self.periodic(lowest)}"]
-        return [f".include {self.nodesets(logic, lowest)}"]
+        return [f".include {self.periodic(lowest)}"]
 
     def nodesets(self, logic, lowest=0):
         """Node sets at the idle operating point. It is solved once by gmin
