@@ -126,9 +126,7 @@ def periodic_state(signoff, folder, title, circuit, includes=()):
     deck = spice.signoff_deck(f"{title}, one cycle", signoff, "\n".join(circuit + warm_up()), includes)
     spice.run_deck(deck, folder, "deck")
     try:
-        names, values = periodic.read_raw(folder / "state.raw")
-        if not math.isclose(values[-1, 0], PERIOD, abs_tol=1e-12):
-            raise BlockError(f"{folder / 'state.raw'}: ends at {values[-1, 0]:.6g} s, not at one cycle")
+        names, values = periodic.read_cycle(folder / "state.raw", PERIOD)
         state = periodic.final_state(names, values)
         node, beyond, _ = periodic.excursion(names, values, signoff.vdd)
     except periodic.StateError as error:

@@ -214,7 +214,7 @@ def main_bench():
     # cell from the periodic state
     warm = signoff.folder / "warm"
     spice.run_deck(warm_deck(signoff), warm, "deck")
-    idle = periodic.final_state(*periodic.read_raw(warm / "state.raw"))
+    idle = periodic.final_state(*periodic.read_cycle(warm / "state.raw", PERIOD))
     state = periodic.write_ic(idle, warm / "state.ic", "state at the end of one 40 MHz cycle")
     folder = signoff.folder / "cell"
     spice.run_deck(cell_deck(signoff, state), folder, "deck")

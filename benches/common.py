@@ -337,9 +337,7 @@ class Bench:
             ".endc",
             ".end"]) + "\n"
         spice.run_deck(deck, folder, "deck")
-        names, values = periodic.read_raw(folder / "state.raw")
-        if values[-1, 0] < PERIOD * (1 - 1e-9):
-            raise periodic.StateError(f"{folder / 'state.raw'}: the cycle ended at {values[-1, 0]:.6g} s")
+        names, values = periodic.read_cycle(folder / "state.raw", PERIOD)
         if record:
             self.first_cycle = (names, values)
         return periodic.final_state(names, values)

@@ -74,6 +74,16 @@ def read_raw(path):
     return names, values
 
 
+def read_cycle(path, period=PERIOD):
+    """A raw file of one cycle, as read_raw, which fails unless its run
+    reached the end of the cycle: a state taken part of the way through is
+    not the one that the next conversion meets."""
+    names, values = read_raw(path)
+    if not math.isclose(values[-1, 0], period, rel_tol=1e-9, abs_tol=1e-15):
+        raise StateError(f"{path}: the run ends at {values[-1, 0]:.6g} s, not at the cycle's end {period:.6g} s")
+    return names, values
+
+
 def node(name):
     """Node of a voltage vector, or None for a model's internal node (a name
     with '#') and for anything that is not a node voltage."""

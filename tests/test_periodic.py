@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from mtb.periodic import StateError, excursion, final_state, ic_lines, read_raw, write_ic
+from mtb.periodic import StateError, excursion, final_state, ic_lines, read_cycle, read_raw, write_ic
 from mtb.spice import run_deck
 
 # The test harness uses ideal sources and passives, which are no part of the IP.
@@ -102,3 +102,14 @@ def test_missing_and_garbled_raw_fail(tmp_path):
     (tmp_path / "short.raw").write_bytes(binary.read_bytes()[:-100])
     with pytest.raises(StateError):
         read_raw(tmp_path / "short.raw")
+
+
+def test_cycle_must_reach_its_end(tmp_path):
+    path = raw(tmp_path, "binary")
+    names, values = read_cycle(path, 2e-9)
+    assert values[-1, 0] == pytest.approx(2e-9)
+    # a run that stopped short of the cycle's end, or one cut from a longer run
+    with pytest.raises(StateError, match="not at the cycle's end"):
+        read_cycle(path, 2.5e-9)
+    with pytest.raises(StateError, match="not at the cycle's end"):
+        read_cycle(path, 1.5e-9)
