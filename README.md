@@ -312,12 +312,13 @@ and system time of `.ci/run`, from `/usr/bin/time`) and 14.9 minutes from
 start to end, against 130 CPU-minutes and 25 minutes for this version. Each
 bench command prints the CPU time of its Python process and its simulator
 runs, summed here over the corners and samples; no command took more than 9.8
-CPU-minutes. The CI run of commit 2f95946, whose benches are those of 4ed9816
-with one unused switch removed, gave the same figures and verdicts in 94.2
-CPU-minutes and 14.6 minutes. On a machine with 2 cores the same work would
-take about 50 minutes by this count; no run was made on 2 cores. The same work
-has measured up to 1.6 times more CPU on other hosts in earlier CI runs, which
-would put this run near 155 CPU-minutes.
+CPU-minutes. The CI runs of commits 2f95946 and 9faeb21, whose benches are
+those of 4ed9816 with an unused switch removed and one shared check of the
+warm-up cycle's end, gave the same figures and verdicts in 94.2 and 96.1 CPU-
+minutes and 14.6 and 14.7 minutes. On a machine with 2 cores the same work
+would take about 50 minutes by this count; no run was made on 2 cores. The
+same work has measured up to 1.6 times more CPU on other hosts in earlier CI
+runs, which would put this run near 155 CPU-minutes.
 
 | Bench | Commands | CPU-minutes | Longest command |
 |---|---|---|---|
