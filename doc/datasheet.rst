@@ -115,7 +115,8 @@ The pins of the converter are listed below.
      - output
      - High from the capture of a conversion to the next cycle's first
        rising input edge, after the code has settled; low through a cycle
-       whose completion never comes
+       whose completion never comes. A lone input edge completes and raises
+       done, with code +31 (S alone) or -32 (R alone)
    * - valid
      - output
      - High once the first conversion after reset has been captured
@@ -155,7 +156,10 @@ that the results of section 4 use follow in the next table.
    * - Interval range
      - dt within +-32 LSB converts, and intervals beyond it give -32 or +31
        (sweep bench at +-1, +-3 and +-5 ns at tt and at +-5 ns at the other
-       corners, CI run of commit 4ed9816, extracted array)
+       corners, CI run of commit 4ed9816, extracted array). Beyond about
+       +-1.3 ns at tt the MUTEX hands its grant to the later event while that
+       event is still high, and the event runs through the lines, so such a
+       cycle draws more than the specification's 4 pJ at tt
    * - Conversion time, first input edge to completion
      - Over the whole range, the ends at +-31.5 LSB included: 3.50 to
        3.83 ns at tt, 5.59 to 6.07 ns at ss_hot, 5.81 to 6.31 ns at ss_cold,
@@ -250,7 +254,8 @@ project's own. The rows measure the following.
      - Input-referred jitter, an estimate from .noise of every block on the
        path
    * - energy
-     - Supply energy per conversion at 40 MHz, relaxation and logic included
+     - Supply energy per conversion at 40 MHz for dt within +-32 LSB,
+       relaxation and logic included
    * - function_typ, function
      - Code error of conversions at 40 MHz over a swept interval in both
        signs, at tt and at every corner
@@ -326,11 +331,12 @@ are shown below for each corner, with the specification's LSB limits dashed.
 
 The supply current and the energy drawn over the five conversion cycles of the
 energy bench at tt are shown below, each from its first input edge. In the CI
-run of commit 4ed9816 (extracted array, routed logic in kit cells) each cycle
-drew 3.55 to 3.72 pJ, of which 2.29 to 2.49 pJ came before the later input
-fell. The rest is drawn in the grant hand-over that follows the first falling
-input edge and in relaxation. The current fell below 10 uA, some 30 times the
-idle leakage, within 4.5 to 5.2 ns of the later falling input edge.
+run of commit 4ed9816 (extracted array, routed logic in kit cells) each cycle,
+at dt within +-32 LSB, drew 3.55 to 3.72 pJ, of which 2.29 to 2.49 pJ came
+before the later input fell. The rest is drawn in the grant hand-over that
+follows the first falling input edge and in relaxation. The current fell below
+10 uA, some 30 times the idle leakage, within 4.5 to 5.2 ns of the later
+falling input edge.
 
 .. image:: energy_tt.png
 

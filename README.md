@@ -62,9 +62,11 @@ The code is valid 2.22 ns after the completion (q1[0] or q2[0]) at the slow
 corner and 0.93 ns at the fast one, and done rises 3.56 to 4.05 ns and 1.53 to
 1.71 ns after it, at least 0.3 ns after the last code bit (OpenSTA on the
 routed logic, 5% derate, flow bench of the CI run of commit 4ed9816). A reader
-clocks the code on the rising edge of done. A cycle whose completion never
-comes (a missing input edge) leaves done low and loses only its own code: the
-next cycle's first edge arms the capture again.
+clocks the code on the rising edge of done. A lone input edge, the other
+input missing, completes as an interval beyond the range does: the code reads
++31 (S alone) or -32 (R alone) and done rises, so done does not flag a missing
+edge. A cycle whose completion never comes leaves done low and loses only its
+own code: the next cycle's first edge arms the capture again.
 
 ## 2 Results
 
@@ -90,7 +92,7 @@ with its margin, written by `make datasheet` from the same run.
 | inl | +-1 LSB | +0.321 LSB at ss_cold; -0.317 to +0.321 over all | all | model |
 | dnl | +-0.5 LSB | +0.226 LSB at ss_cold; -0.150 to +0.226 over all | all | model |
 | model_agreement | +-0.25 LSB | +0.085 LSB at ff_cold (-16 LSB); -0.064 to +0.085 over all, -0.021 to +0.038 at the +-1 transitions | all | model against extracted array |
-| energy | 4 pJ | 3.651 pJ | tt | extracted array, routed logic in kit transistors |
+| energy | 4 pJ | 3.651 pJ, dt within +-32 LSB | tt | extracted array, routed logic in kit transistors |
 | function_typ | +-1 LSB | -1 to +1 over 24 conversions, 3 of them off by one | tt | extracted array |
 | function | +-1 LSB | 0 at ss_hot, ss_cold and ff_cold over 8 conversions each | all | extracted array |
 | logic_bench, logic_reset | 0 | 0 mismatches, 0 unknowns, with each corner's library | none | Icarus |
